@@ -1,0 +1,37 @@
+* ============================================================================
+* p1db.sp  input compression point, state 0
+* ============================================================================
+.include $ROOT/spice/indigo_vane.spice
+
+* available power of the 50 ohm source
+.param pin_dbm = -30
+.param amplitude = {sqrt(8*50*1e-3*pwr(10, pin_dbm/10))}
+
+* supply and controls
+vdd     vdd     0  {vdd}
+ven     bias_en 0  {vdd}
+vamp    amp_on  0  {vdd}
+vd45    d45     0  0
+vd90    d90     0  0
+vd180   d180    0  0
+
+* tone from 50 ohm into 50 ohm
+vsource rfsrc   0  sin(0 {amplitude} 2.4e9)
+rsource rfsrc   rfin 50
+rload   rfout   0  50
+
+xdut rfin rfout vdd 0 bias_en amp_on d45 d180 d90 indigo_vane
+
+* 30 ns lets the coupling and bias nodes settle; the last 5 ns are 12 whole periods
+.control
+set wr_singlescale
+set wr_vecnames
+foreach level -30 -20 -15 -12 -10 -8 -6 -4 -3 -2 -1 0 1 2 4 6
+  alterparam pin_dbm = $level
+  reset
+  tran 2p 30n 25n 2p
+  linearize v(rfsrc) v(rfout)
+  wrdata p1db{$level}.txt v(rfsrc) v(rfout)
+end
+.endc
+.end

@@ -1,0 +1,222 @@
+# ============================================================================
+# optimize_bits.py  co-optimisation of the three phase bits
+# ============================================================================
+import argparse
+import json
+import math
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import differential_evolution, minimize
+
+from .bits_network import BitDesign, bit_figures, fingers, mim_layout, snap, textbook
+from .bits_switch import CENTRE_HZ, RESISTOR_WIDTH_UM, read_corner
+from .sdata import MeasurementError, read_wrdata
+
+CONFIG = "signoff/indigo_vane.toml"
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
+TYPICAL = "tt"
+
+# ----------------------------------------------------------------------------
+# Budgets
+# ----------------------------------------------------------------------------
+RL_TYPICAL_DB = -20.0
+RL_WORST_DB = -16.0
+IMBALANCE_DB = 0.3
+
+# aim inside every budget, to leave room for the driver and rounding
+MARGIN = 0.8
+RL_MARGIN_DB = 2.0
+
+# gate resistor against gate reactance at 2.4 GHz, at tt
+GATE_RATIO = 52.0
+
+
+@dataclass(frozen=True)
+class Bit:
+    step_deg: float
+    loss_db: float
+    phase_deg: float
+    return_min: float
+
+
+BITS = {
+    45: Bit(45.0, 1.5, 1.0, 20e-9),
+    180: Bit(180.0, 2.5, 2.0, 40e-9),
+    90: Bit(90.0, 2.0, 1.3, 20e-9),
+}
+
+# bounds: widths in um, other elements as factors of the textbook value
+WIDTH_BOUNDS_UM = (60.0, 400.0)
+ELEMENT_FACTOR = (0.4, 2.5)
+RETURN_FACTOR = (1.0, 2.0)
+
+DE_SEED = 7
+DE_POPULATION = 12
+DE_ITERATIONS = 120
+POLISH_ITERATIONS = 1500
+
+
+# ----------------------------------------------------------------------------
+# Characterisation
+# ----------------------------------------------------------------------------
+def characterise(out):
+    """Run switch_char at every corner through signoff and read the results."""
+    corners = {}
+    for corner in CORNERS:
+        folder = Path(out) / corner
+        command = ["signoff", "sim", CONFIG, "switch_char", "--corner", corner, "--out", str(folder)]
+        done = subprocess.run(command, capture_output=True, text=True)
+        if done.returncode != 0:
+            raise MeasurementError(f"switch_char at {corner} failed:\n{done.stdout}{done.stderr}")
+        corners[corner] = read_corner(folder / "spec" / "switch_char" / corner)
+    return corners
+
+
+def read_load(path, frequency):
+    """Load impedance from a wrdata file of s_1_1 at the band's points."""
+    points, vectors = read_wrdata(path, ["s_1_1"])
+    if len(points) != len(frequency) or not np.allclose(points, frequency):
+        raise MeasurementError(f"{path}: other frequencies than the characterisation")
+    reflection = vectors["s_1_1"]
+    return 50.0 * (1 + reflection) / (1 - reflection)
+
+
+# ----------------------------------------------------------------------------
+# Cost
+# ----------------------------------------------------------------------------
+def design_of(vector, reference):
+    values = reference.as_vector().copy()
+    values[:2] = vector[:2]
+    values[2:] = reference.as_vector()[2:] * np.exp(vector[2:])
+    return BitDesign.from_vector(values)
+
+
+def bounds_of(bit, reference):
+    element = [tuple(math.log(factor) for factor in ELEMENT_FACTOR)] * 4
+    ret = tuple(math.log(factor * bit.return_min / reference.l_ret) for factor in RETURN_FACTOR)
+    return [WIDTH_BOUNDS_UM, WIDTH_BOUNDS_UM] + element + [ret]
+
+
+def penalties(bit, figures):
+    """Squared shortfalls against the budgets less margin, summed over corners."""
+    total = 0.0
+    for corner, values in figures.items():
+        rl_target = (RL_TYPICAL_DB if corner == TYPICAL else RL_WORST_DB) - RL_MARGIN_DB
+        shortfalls = [
+            values["phase_err_deg"] / bit.phase_deg - MARGIN,
+            values["imbalance_db"] / IMBALANCE_DB - MARGIN,
+            (values["rl_db"] - rl_target) / 4.0,
+        ]
+        if corner == TYPICAL:
+            shortfalls.append(max(values["loss_hp_db"], values["loss_lp_db"]) / bit.loss_db - MARGIN)
+        total += sum(max(0.0, value) ** 2 for value in shortfalls)
+    return total
+
+
+def evaluate(design, bit, corners, z_load):
+    return {name: bit_figures(design, corner, corners[TYPICAL], bit.step_deg, z_load) for name, corner in corners.items()}
+
+
+def cost(design, bit, corners, z_load):
+    figures = evaluate(design, bit, corners, z_load)
+    typical = figures[TYPICAL]
+    loss_typical = 0.5 * (typical["loss_hp_db"] + typical["loss_lp_db"])
+    loss_all = np.mean([0.5 * (values["loss_hp_db"] + values["loss_lp_db"]) for values in figures.values()])
+    return loss_typical + 0.25 * loss_all + 100.0 * penalties(bit, figures)
+
+
+# ----------------------------------------------------------------------------
+# Search
+# ----------------------------------------------------------------------------
+def optimise(bit, corners, z_load=50.0, iterations=DE_ITERATIONS):
+    reference = textbook(bit.step_deg, bit.return_min)
+    bounds = bounds_of(bit, reference)
+    start = np.array([reference.w_hp, reference.w_lp, 0.0, 0.0, 0.0, 0.0, 0.0])
+
+    def objective(vector):
+        return cost(design_of(vector, reference), bit, corners, z_load)
+
+    # global search, then a local polish
+    found = differential_evolution(objective, bounds, seed=DE_SEED, popsize=DE_POPULATION, maxiter=iterations,
+                                   tol=0, polish=False, init="latinhypercube", x0=start)
+    polished = minimize(objective, found.x, method="Nelder-Mead", bounds=bounds,
+                        options={"maxiter": POLISH_ITERATIONS, "xatol": 1e-4, "fatol": 1e-6})
+    best = polished.x if polished.fun <= found.fun else found.x
+    return snap(design_of(best, reference), corners[TYPICAL])
+
+
+# ----------------------------------------------------------------------------
+# Report
+# ----------------------------------------------------------------------------
+def gate_resistor(width_um, typical):
+    """res_high_po length at 0.35 um for GATE_RATIO times the gate reactance."""
+    reactance = 1 / (2 * math.pi * CENTRE_HZ * typical.gate_cap_per_um * width_um)
+    length = (GATE_RATIO * reactance - typical.res_offset) / typical.res_slope
+    return round(length, 2), typical.resistor(round(length, 2)), reactance
+
+
+def schematic_values(design, typical):
+    """What the schematics and bit decks take, rounded as drawn."""
+    values = {name: getattr(design, name) for name in ("w_hp", "w_lp", "c_hp", "c_lp", "l_hp", "l_lp", "l_ret")}
+    for arm, width in (("hp", design.w_hp), ("lp", design.w_lp)):
+        length, resistance, reactance = gate_resistor(width, typical)
+        values[f"r_{arm}"] = [length, resistance / 1e3, resistance / reactance]
+    for label, series in (("c_hp", True), ("c_lp", False)):
+        layout = mim_layout(values[label], typical, series)
+        values[f"{label}_layout"] = [layout.count, round(layout.side_um, 2)]
+    return values
+
+
+def describe(name, design, bit, corners, z_load):
+    typical = corners[TYPICAL]
+    print(f"bit{name}")
+    for arm, width in (("hp", design.w_hp), ("lp", design.w_lp)):
+        length, resistance, reactance = gate_resistor(width, typical)
+        print(f"  switch {arm:2}      W = {width:6.1f} um  nf = {fingers(width):3d}"
+              f"  gate res_high_po W = {RESISTOR_WIDTH_UM} L = {length:.2f} um"
+              f"  ({resistance / 1e3:.2f} kOhm, {resistance / reactance:.1f} x Xg)")
+    for label, value, series in (("c_hp", design.c_hp, True), ("c_lp", design.c_lp, False)):
+        layout = mim_layout(value, typical, series)
+        print(f"  {label:10}  {value * 1e12:7.4f} pF  cap_mim_m3_1 {layout.count} x W = L = {layout.side_um:.2f} um")
+    for label, value in (("l_hp", design.l_hp), ("l_lp", design.l_lp), ("l_ret", design.l_ret)):
+        print(f"  {label:10}  {value * 1e9:7.2f} nH  ind_q10")
+    figures = evaluate(design, bit, corners, z_load)
+    print(f"  {'corner':8} {'loss hp':>8} {'loss lp':>8} {'rl':>8} {'imbal':>7} {'phase':>7}")
+    for corner, values in figures.items():
+        print(f"  {corner:8} {values['loss_hp_db']:8.3f} {values['loss_lp_db']:8.3f} {values['rl_db']:8.2f}"
+              f" {values['imbalance_db']:7.3f} {values['phase_err_deg']:7.3f}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Co-optimise the phase bits over the switch corners.")
+    parser.add_argument("--out", default="build/optimize_bits", help="folder for the characterisation runs")
+    parser.add_argument("--bits", type=int, nargs="+", default=[45, 180, 90], choices=sorted(BITS))
+    parser.add_argument("--bit90-load", help="wrdata of the gain stage's input s_1_1 over the band, at tt")
+    parser.add_argument("--iterations", type=int, default=DE_ITERATIONS)
+    parser.add_argument("--json", help="write the chosen values here")
+    arguments = parser.parse_args(argv)
+    try:
+        corners = characterise(arguments.out)
+        frequency = corners[TYPICAL].frequency
+        chosen = {}
+        for name in arguments.bits:
+            z_load = 50.0
+            if name == 90 and arguments.bit90_load:
+                z_load = read_load(arguments.bit90_load, frequency)
+            design = optimise(BITS[name], corners, z_load, arguments.iterations)
+            describe(name, design, BITS[name], corners, z_load)
+            chosen[name] = schematic_values(design, corners[TYPICAL])
+        if arguments.json:
+            Path(arguments.json).write_text(json.dumps(chosen, indent=2) + "\n")
+    except MeasurementError as error:
+        print(f"optimize_bits: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

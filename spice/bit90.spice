@@ -1,0 +1,17 @@
+* ============================================================================
+* bit90.spice  90-degree bit with its inductors
+* ============================================================================
+.include ind_q10.spice
+
+.subckt bit90 rfi rfo gh gl vss
+xcore rfi rfo gh gl vss hp_a hp_b lp_a lp_b bit90_core
+
+* high-pass shunt inductors
+xlhpa hp_a vss ind_q10 l=4.65n
+xlhpb hp_b vss ind_q10 l=4.65n
+
+* low-pass series inductor and returns
+xllp  lp_a lp_b ind_q10 l=2.77n
+xlrta lp_a vss  ind_q10 l=20.94n
+xlrtb lp_b vss  ind_q10 l=20.94n
+.ends bit90

@@ -1,0 +1,23 @@
+* ============================================================================
+* indigo_vane.spice  phase shifter macro, bits to gain stage
+* ============================================================================
+.include bit45.spice
+.include bit180.spice
+.include bit90.spice
+
+.subckt indigo_vane rfin rfout vdd vss bias_en amp_on d45 d180 d90
+
+* phase bits, 45 180 90
+xbit45  rfin n1   gh45  gl45  vss bit45
+xbit180 n1   n2   gh180 gl180 vss bit180
+xbit90  n2   n3   gh90  gl90  vss bit90
+
+* gain stage and its bias
+xamp    n3   rfout vdd vss ib amp_on gain_stage
+xbias   vdd  vss  bias_en ib bias_gen
+
+* switch gate drivers
+xdrv45  d45  gh45  gl45  vdd vss gate_drv
+xdrv180 d180 gh180 gl180 vdd vss gate_drv
+xdrv90  d90  gh90  gl90  vdd vss gate_drv
+.ends indigo_vane
