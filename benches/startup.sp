@@ -66,16 +66,18 @@ op
 let iref = i(vm5)
 set iref = "$&iref"
 
-* Square law with K = 4 gives a core current of 1/(2 kn (W/L) Rs^2), about 27 uA
-* for kn = 270 uA/V^2, W/L = 4/0.15 and Rs = 1.6 kOhm; ib is twice the core.
-* A reference under half of that is the dead state, and the run is void.
-let ihand = 54e-6
+* Square law with K = 4 gives a core current of 1/(2 kn (W/L) Rs^2), about 34 uA
+* for kn = 270 uA/V^2, W/L = 4/0.15 and Rs = 1.43 kOhm. ib is twice the core
+* current. A reference under half of that is the dead state, and the run is void.
+let ihand = 68e-6
 if iref < 0.5 * ihand
   echo startup: reference $&iref A is under half the hand value, run void
   quit 1
 end
 
-tran 0.1n 11u 0 10n
+* Keep the step limit at 1 ns. With 10 ns steps the restart after the en drop
+* leaves a numerical tail of about 1 percent that decays over microseconds.
+tran 0.1n 11u 0 1n
 let iref = $iref
 
 * Figures are taken from vectors, not meas, so the log holds the printed figures only.

@@ -12,9 +12,9 @@ POINTS = 21
 BAND_HZ = (2.3e9, 2.5e9)
 CENTRE_HZ = 2.4e9
 
-# step in degrees and the first port of the reference state
-BITS = ((45, 1), (180, 5), (90, 9))
-STATES = ("ref", "set")
+# step in degrees and the bit's input port
+BITS = ((45, 1), (180, 3), (90, 5))
+STATES = (0, 1)
 
 
 def port_names(first):
@@ -25,9 +25,9 @@ def port_names(first):
 def read_bit(folder, step, first_port):
     """Frequency and the 2x2 S-matrices of the reference and set states of one bit."""
     frequency, matrices = None, []
-    for index, state in enumerate(STATES):
-        path = folder / f"bit{step}_{state}.txt"
-        names = port_names(first_port + 2 * index)
+    names = port_names(first_port)
+    for state in STATES:
+        path = folder / f"bit{step}_state{state}.txt"
         points, vectors = read_wrdata(path, names)
         if len(points) != POINTS or not np.isclose(points[0], BAND_HZ[0]) or not np.isclose(points[-1], BAND_HZ[1]):
             raise MeasurementError(f"{path}: expected {POINTS} points from 2.3 to 2.5 GHz")

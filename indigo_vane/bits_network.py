@@ -6,16 +6,22 @@ from dataclasses import dataclass, replace
 
 import numpy as np
 
-from .bits_switch import CENTRE_HZ, FINGER_WIDTH_UM, Z0, centre_index
+from .bits_switch import CENTRE_HZ, FINGER_WIDTH_UM, centre_index
 
+Z0 = 50.0
 MIM_MAX_SIDE_UM = 30.0
 WIDTH_STEP_UM = 10.0
 Q_INDUCTOR = 10.0
 
-# node order of the core
-RFI, RFO, HP_A, HP_B, LP_A, LP_B = range(6)
+# node order of the core and its driver
+RFI, RFO, HP_A, HP_B, LP_A, LP_B, GH, GL = range(8)
 PORTS = [RFI, RFO]
-INNER = [HP_A, HP_B, LP_A, LP_B]
+INNER = [HP_A, HP_B, LP_A, LP_B, GH, GL]
+ARMS = [HP_A, HP_B, LP_A, LP_B]
+
+# switch model modes (hp in, hp out, lp in, lp out): the mean of both, then each switch alone in mode f
+MEAN_MODES = [(None,) * 4]
+SPREAD_MODES = MEAN_MODES + [tuple("f" if index == switch else None for index in range(4)) for switch in range(4)]
 
 # estimated wire loads, F
 WIRE_COMMON = 10e-15
@@ -116,26 +122,28 @@ def _series(matrix, first, second, admittance):
     matrix[..., second, first] -= admittance
 
 
-def _two_port(matrix, first, second, block):
-    nodes = (first, second)
-    for row in range(2):
-        for column in range(2):
-            matrix[..., nodes[row], nodes[column]] += block[..., row, column]
+def _multi_port(matrix, nodes, block):
+    index = np.array(nodes)
+    matrix[..., index[:, None], index[None, :]] += block
 
 
-def port_admittance(design, corner, nominal, high_pass):
-    """2x2 admittance at rfi, rfo with one arm on, per frequency of the corner."""
+def port_admittance(design, corner, nominal, high_pass, modes=MEAN_MODES):
+    """2x2 admittance at rfi, rfo with one arm on, per set of modes and frequency of the corner.
+
+    Each set of modes gives the model mode of the switches (hp in, hp out, lp in, lp out): f where
+    the common node is taken as drain, r where the inner node is, None for the mean of both.
+    """
     frequency = corner.frequency
     omega = 2 * np.pi * frequency
-    matrix = np.zeros((len(frequency), 6, 6), dtype=complex)
+    matrix = np.zeros((len(modes), len(frequency), 8, 8), dtype=complex)
 
-    # switches, drain on the common node
-    y_hp = (corner.y_on if high_pass else corner.y_off) * design.w_hp
-    y_lp = (corner.y_off if high_pass else corner.y_on) * design.w_lp
-    _two_port(matrix, RFI, HP_A, y_hp)
-    _two_port(matrix, RFO, HP_B, y_hp)
-    _two_port(matrix, RFI, LP_A, y_lp)
-    _two_port(matrix, RFO, LP_B, y_lp)
+    # switches with their gate resistors, and the driver
+    switches = ((design.w_hp, high_pass, (RFI, HP_A, GH)), (design.w_hp, high_pass, (RFO, HP_B, GH)),
+                (design.w_lp, not high_pass, (RFI, LP_A, GL)), (design.w_lp, not high_pass, (RFO, LP_B, GL)))
+    for index, (width, on, nodes) in enumerate(switches):
+        blocks = {mode: corner.switch(width, on, mode) for mode in {each[index] for each in modes}}
+        _multi_port(matrix, nodes, np.stack([blocks[each[index]] for each in modes]))
+    _multi_port(matrix, (GH, GL), corner.driver[0 if high_pass else 1])
 
     # high-pass arm
     _series(matrix, HP_A, HP_B, 1j * omega * mim_value(design.c_hp, nominal, corner, series=True))
@@ -151,12 +159,12 @@ def port_admittance(design, corner, nominal, high_pass):
     # wire loads
     for node in PORTS:
         _shunt(matrix, node, 1j * omega * WIRE_COMMON)
-    for node in INNER:
+    for node in ARMS:
         _shunt(matrix, node, 1j * omega * WIRE_INNER)
 
-    inner = matrix[:, INNER][:, :, INNER]
-    coupling = matrix[:, INNER][:, :, PORTS]
-    return matrix[:, PORTS][:, :, PORTS] - matrix[:, PORTS][:, :, INNER] @ np.linalg.solve(inner, coupling)
+    inner = matrix[..., INNER, :][..., INNER]
+    coupling = matrix[..., INNER, :][..., PORTS]
+    return matrix[..., PORTS, :][..., PORTS] - matrix[..., PORTS, :][..., INNER] @ np.linalg.solve(inner, coupling)
 
 
 def terminated(admittance, z_load=Z0, z_source=Z0):
@@ -177,18 +185,45 @@ def wrap(degrees):
     return np.where(wrapped == -180.0, 180.0, wrapped)
 
 
-def bit_figures(design, corner, nominal, step_deg, z_load=Z0):
-    """Worst figures over the band at one corner."""
-    t_hp, in_hp, out_hp = terminated(port_admittance(design, corner, nominal, True), z_load)
-    t_lp, in_lp, out_lp = terminated(port_admittance(design, corner, nominal, False), z_load)
-    error = wrap(-np.degrees(np.angle(t_lp / t_hp)) - step_deg)
-    gain_hp, gain_lp = 20 * np.log10(np.abs(t_hp)), 20 * np.log10(np.abs(t_lp))
+def _spread(values):
+    """Mean and the bound of the deviation over switch modes, from the mean and one switch at a time.
+
+    A switch in mode f or r departs from the mean by equal and opposite small steps, so the worst
+    combination moves by the sum of the single steps.
+    """
+    return values[0], np.sum(np.abs(values[1:] - values[0]), axis=0)
+
+
+def bit_figures(design, corner, nominal, step_deg, z_load=Z0, modes=SPREAD_MODES):
+    """Figures over the band at one corner: with the mean switch, and the worst over switch modes.
+
+    The worst takes the modes of each state apart, since each state has its own operating point.
+    """
+    t_hp, in_hp, out_hp = terminated(port_admittance(design, corner, nominal, True, modes), z_load)
+    t_lp, in_lp, out_lp = terminated(port_admittance(design, corner, nominal, False, modes), z_load)
+
+    lead, lead_spread = _spread(np.unwrap(np.degrees(np.angle(t_hp)), period=360.0, axis=0))
+    lag, lag_spread = _spread(np.unwrap(-np.degrees(np.angle(t_lp)), period=360.0, axis=0))
+    error = np.abs(wrap(lead + lag - step_deg))
+
+    gain_hp, spread_hp = _spread(20 * np.log10(np.abs(t_hp)))
+    gain_lp, spread_lp = _spread(20 * np.log10(np.abs(t_lp)))
+    imbalance = np.abs(gain_lp - gain_hp)
+
+    reflections = [_spread(np.abs(values)) for values in (in_hp, in_lp, out_hp, out_lp)]
     index = centre_index(corner.frequency)
-    reflection = np.max(np.abs(np.stack([in_hp, in_lp, out_hp, out_lp])), axis=0)
-    return {
+    mean = {
         "loss_hp_db": float(-gain_hp[index]),
         "loss_lp_db": float(-gain_lp[index]),
-        "rl_db": float(20 * np.log10(np.max(reflection))),
-        "imbalance_db": float(np.max(np.abs(gain_lp - gain_hp))),
-        "phase_err_deg": float(np.max(np.abs(error))),
+        "rl_db": float(20 * np.log10(max(np.max(value) for value, _ in reflections))),
+        "imbalance_db": float(np.max(imbalance)),
+        "phase_err_deg": float(np.max(error)),
     }
+    worst = {
+        "loss_hp_db": float(-gain_hp[index] + spread_hp[index]),
+        "loss_lp_db": float(-gain_lp[index] + spread_lp[index]),
+        "rl_db": float(20 * np.log10(max(np.max(value + spread) for value, spread in reflections))),
+        "imbalance_db": float(np.max(imbalance + spread_hp + spread_lp)),
+        "phase_err_deg": float(np.max(error + lead_spread + lag_spread)),
+    }
+    return mean, worst

@@ -1,5 +1,5 @@
 # ============================================================================
-# bits_switch.py  switch and passive data from switch_char
+# bits_switch.py  switch, driver and passive data from switch_char
 # ============================================================================
 import sys
 from dataclasses import dataclass
@@ -7,48 +7,58 @@ from pathlib import Path
 
 import numpy as np
 
-from .sdata import MeasurementError, print_figure, read_sparameters, read_wrdata, run_folder
+from .sdata import MeasurementError, print_figure, read_wrdata, run_folder
 
 # reference devices of benches/switch_char.sp
-REFERENCE_WIDTH_UM = 100.0
+WIDTHS_UM = (100.0, 300.0)
 FINGER_WIDTH_UM = 5.0
 MIM_SIDES_UM = (20.0, 10.0)
 RESISTOR_LENGTHS_UM = (10.0, 30.0)
 RESISTOR_WIDTH_UM = 0.35
-Z0 = 50.0
 POINTS = 21
 BAND_HZ = (2.3e9, 2.5e9)
 CENTRE_HZ = 2.4e9
 
+# terminal sources, in the column order of every run file
+STATES = ("on", "off")
+MODES = ("f", "r")
+SWITCH_SOURCES = [f"v{state}{mode}{terminal}" for state in STATES for mode in MODES for terminal in (1, 2, 3)]
+SOURCES = SWITCH_SOURCES + ["vdrv01", "vdrv02", "vdrv11", "vdrv12", "vgate", "vmim20", "vmim10"]
+COLUMNS = (1, 2, 3)
+
 
 @dataclass
 class SwitchCorner:
-    """One corner's switch admittances per um of width and its passives."""
+    """One corner's switch, driver and passive data.
+
+    A switch is a 3-port (drain, source, far end of its gate resistor). One of width W has
+    Y = W (linear + W square) per state and mode, from the two reference widths. Mode f takes the
+    drain terminal as the model's drain, mode r the source. The driver is the 2-port (gh, gl) of
+    gate_drv at word 0 and word 1.
+    """
 
     frequency: np.ndarray
-    y_on: np.ndarray
-    y_off: np.ndarray
+    linear: dict
+    square: dict
+    driver: tuple
     gate_cap_per_um: float
     mim_area_cap: float
     mim_dw_um: float
     res_slope: float
     res_offset: float
 
+    def switch(self, width_um, on, mode=None):
+        """Admittance of one switch; with no mode, the mean of both."""
+        state = "on" if on else "off"
+        if mode is None:
+            return 0.5 * sum(self.switch(width_um, on, each) for each in MODES)
+        return width_um * (self.linear[state, mode] + width_um * self.square[state, mode])
+
     def mim_cap(self, side_um, count=1):
         return count * self.mim_area_cap * (np.asarray(side_um) + self.mim_dw_um) ** 2
 
     def resistor(self, length_um):
         return self.res_slope * length_um + self.res_offset
-
-
-def s_to_y(matrix, z0=Z0):
-    identity = np.eye(matrix.shape[-1])
-    return np.linalg.solve((identity + matrix).swapaxes(-1, -2), (identity - matrix).swapaxes(-1, -2)).swapaxes(-1, -2) / z0
-
-
-def one_port_cap(reflection, frequency, z0=Z0):
-    admittance = (1 - reflection) / (1 + reflection) / z0
-    return float(np.mean(np.imag(admittance) / (2 * np.pi * frequency)))
 
 
 def read_op(path, names):
@@ -72,32 +82,61 @@ def read_op(path, names):
     return values
 
 
-def check_band(frequency, path):
-    if len(frequency) != POINTS or not np.isclose(frequency[0], BAND_HZ[0]) or not np.isclose(frequency[-1], BAND_HZ[1]):
-        raise MeasurementError(f"{path}: expected {POINTS} points from 2.3 to 2.5 GHz")
+def read_columns(folder, width):
+    """Terminal currents per run at one width: {source: (column, frequency) array}."""
+    frequency, currents = None, {name: [] for name in SOURCES}
+    for column in COLUMNS:
+        path = Path(folder) / f"switch_char_w{width:.0f}_c{column}.txt"
+        points, vectors = read_wrdata(path, [f"i({name})" for name in SOURCES])
+        if len(points) != POINTS or not np.isclose(points[0], BAND_HZ[0]) or not np.isclose(points[-1], BAND_HZ[1]):
+            raise MeasurementError(f"{path}: expected {POINTS} points from 2.3 to 2.5 GHz")
+        if frequency is not None and not np.allclose(points, frequency):
+            raise MeasurementError(f"{path}: other frequencies than the first run")
+        frequency = points
+        for name in SOURCES:
+            currents[name].append(vectors[f"i({name})"])
+    return frequency, {name: np.array(values) for name, values in currents.items()}
+
+
+def admittance(currents, terminals):
+    """Y[i, j]: current into terminal i for 1 V on terminal j, per frequency."""
+    size = len(terminals)
+    matrix = np.empty((currents[terminals[0]].shape[1], size, size), dtype=complex)
+    for row, name in enumerate(terminals):
+        for column in range(size):
+            matrix[:, row, column] = -currents[name][column]
+    return matrix
 
 
 def read_corner(folder):
-    """Switch and passive data of one switch_char run folder."""
+    """Switch, driver and passive data of one switch_char run folder."""
     folder = Path(folder)
-    frequency, s_on = read_sparameters(folder / "switch_char_on.txt")
-    check_band(frequency, folder / "switch_char_on.txt")
-    off_names = ["s_3_3", "s_4_3", "s_3_4", "s_4_4"]
-    frequency_off, off = read_wrdata(folder / "switch_char_off.txt", off_names)
-    frequency_one, one = read_wrdata(folder / "switch_char_one.txt", ["s_5_5", "s_6_6", "s_7_7"])
-    for points, name in ((frequency_off, "switch_char_off.txt"), (frequency_one, "switch_char_one.txt")):
-        check_band(points, folder / name)
-        if not np.allclose(points, frequency):
-            raise MeasurementError(f"{folder / name}: other frequencies than switch_char_on.txt")
-    s_off = np.empty_like(s_on)
-    s_off[:, 0, 0], s_off[:, 1, 0], s_off[:, 0, 1], s_off[:, 1, 1] = (off[name] for name in off_names)
+    kinds = [(state, mode) for state in STATES for mode in MODES]
+    per_um = {kind: [] for kind in kinds}
+    frequency = None
+    for width in WIDTHS_UM:
+        points, currents = read_columns(folder, width)
+        if frequency is not None and not np.allclose(points, frequency):
+            raise MeasurementError(f"{folder}: the two widths ran at other frequencies")
+        frequency = points
+        for state, mode in kinds:
+            terminals = [f"v{state}{mode}{terminal}" for terminal in (1, 2, 3)]
+            per_um[state, mode].append(admittance(currents, terminals) / width)
+        if width == WIDTHS_UM[0]:
+            reference = currents
+    square = {kind: (values[1] - values[0]) / (WIDTHS_UM[1] - WIDTHS_UM[0]) for kind, values in per_um.items()}
+    linear = {kind: per_um[kind][0] - square[kind] * WIDTHS_UM[0] for kind in kinds}
+    omega = 2 * np.pi * frequency
+
+    # gate capacitance, channel on, and the passives
+    gate_cap, large, small = (float(np.mean(np.imag(-reference[name][0]) / omega)) for name in ("vgate", "vmim20", "vmim10"))
+    if not gate_cap > 0:
+        raise MeasurementError(f"{folder}: gate capacitance is not positive")
 
     # mim: C = ca (side + dw)^2 from two squares
-    large, small = (one_port_cap(one[name], frequency) for name in ("s_6_6", "s_7_7"))
     if not 0 < small < large:
         raise MeasurementError(f"{folder}: MIM capacitances {large:.3g} and {small:.3g} F are not ordered")
     root_ca = (np.sqrt(large) - np.sqrt(small)) / (MIM_SIDES_UM[0] - MIM_SIDES_UM[1])
-    mim_dw = np.sqrt(large) / root_ca - MIM_SIDES_UM[0]
 
     # res_high_po: R = slope L + offset
     resistors = read_op(folder / "switch_char_res.txt", ["res10", "res30"])
@@ -105,16 +144,14 @@ def read_corner(folder):
     if not slope > 0:
         raise MeasurementError(f"{folder}: resistor does not grow with length")
 
-    gate_cap = one_port_cap(one["s_5_5"], frequency)
-    if not gate_cap > 0:
-        raise MeasurementError(f"{folder}: gate capacitance is not positive")
     return SwitchCorner(
         frequency=frequency,
-        y_on=s_to_y(s_on) / REFERENCE_WIDTH_UM,
-        y_off=s_to_y(s_off) / REFERENCE_WIDTH_UM,
-        gate_cap_per_um=gate_cap / REFERENCE_WIDTH_UM,
+        linear=linear,
+        square=square,
+        driver=(admittance(reference, ["vdrv01", "vdrv02"]), admittance(reference, ["vdrv11", "vdrv12"])),
+        gate_cap_per_um=gate_cap / WIDTHS_UM[0],
         mim_area_cap=float(root_ca ** 2),
-        mim_dw_um=float(mim_dw),
+        mim_dw_um=float(np.sqrt(large) / root_ca - MIM_SIDES_UM[0]),
         res_slope=float(slope),
         res_offset=float(resistors["res10"] - slope * RESISTOR_LENGTHS_UM[0]),
     )
@@ -127,16 +164,16 @@ def centre_index(frequency):
     return index
 
 
-def switch_figures(corner, width_um=REFERENCE_WIDTH_UM):
-    """On-resistance, off-capacitance and drain junction load of one switch at 2.4 GHz."""
+def switch_figures(corner, width_um=WIDTHS_UM[0]):
+    """On-resistance, off-capacitance and terminal load of one switch at 2.4 GHz."""
     index = centre_index(corner.frequency)
     omega = 2 * np.pi * corner.frequency[index]
-    y_on = corner.y_on[index] * width_um
-    y_off = corner.y_off[index] * width_um
+    y_on = corner.switch(width_um, True)[index]
+    y_off = corner.switch(width_um, False)[index]
     return {
         "ron_ohm": float(np.real(-1 / y_on[1, 0])),
         "coff_ff": float(np.imag(-y_off[1, 0]) / omega * 1e15),
-        "cdrain_ff": float(np.imag(y_off[0, 0] + y_off[1, 0]) / omega * 1e15),
+        "cterm_ff": float(np.imag(y_off[0, 0] + y_off[1, 0]) / omega * 1e15),
         "cgate_ff": corner.gate_cap_per_um * width_um * 1e15,
         "mim_ff_um2": corner.mim_area_cap * 1e15,
     }

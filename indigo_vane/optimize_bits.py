@@ -27,9 +27,14 @@ RL_TYPICAL_DB = -20.0
 RL_WORST_DB = -16.0
 IMBALANCE_DB = 0.3
 
-# aim inside every budget, to leave room for the driver and rounding
-MARGIN = 0.8
-RL_MARGIN_DB = 2.0
+# The mean switch must sit inside every budget with room to spare. The worst
+# over switch modes is a numerical spread of the transistor model, not of the
+# circuit, so it is only kept inside the budgets where that comes cheap.
+MEAN_MARGIN = 0.8
+MEAN_RL_MARGIN_DB = 2.0
+MEAN_WEIGHT = 100.0
+WORST_MARGIN = 1.0
+WORST_WEIGHT = 30.0
 
 # gate resistor against gate reactance at 2.4 GHz, at tt
 GATE_RATIO = 52.0
@@ -41,12 +46,15 @@ class Bit:
     loss_db: float
     phase_deg: float
     return_min: float
+    rl_margin_db: float
 
 
+# bit180 gets no return loss margin at tt, because it cannot reach -20 dB
+# there without a far larger loss
 BITS = {
-    45: Bit(45.0, 1.5, 1.0, 20e-9),
-    180: Bit(180.0, 2.5, 2.0, 40e-9),
-    90: Bit(90.0, 2.0, 1.3, 20e-9),
+    45: Bit(45.0, 1.5, 1.0, 20e-9, 2.0),
+    180: Bit(180.0, 2.5, 2.0, 40e-9, 0.0),
+    90: Bit(90.0, 2.0, 1.3, 20e-9, 2.0),
 }
 
 # bounds: widths in um, other elements as factors of the textbook value
@@ -63,21 +71,24 @@ POLISH_ITERATIONS = 1500
 # ----------------------------------------------------------------------------
 # Characterisation
 # ----------------------------------------------------------------------------
+def simulate(bench, corner, out):
+    """Run one bench at one corner through signoff; its run folder."""
+    folder = Path(out) / bench / corner
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(folder)]
+    done = subprocess.run(command, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise MeasurementError(f"{bench} at {corner} failed:\n{done.stdout}{done.stderr}")
+    return folder / "spec" / bench / corner
+
+
 def characterise(out):
-    """Run switch_char at every corner through signoff and read the results."""
-    corners = {}
-    for corner in CORNERS:
-        folder = Path(out) / corner
-        command = ["signoff", "sim", CONFIG, "switch_char", "--corner", corner, "--out", str(folder)]
-        done = subprocess.run(command, capture_output=True, text=True)
-        if done.returncode != 0:
-            raise MeasurementError(f"switch_char at {corner} failed:\n{done.stdout}{done.stderr}")
-        corners[corner] = read_corner(folder / "spec" / "switch_char" / corner)
-    return corners
+    """Switch, driver and passive data at every corner."""
+    return {corner: read_corner(simulate("switch_char", corner, out)) for corner in CORNERS}
 
 
-def read_load(path, frequency):
-    """Load impedance from a wrdata file of s_1_1 at the band's points."""
+def amplifier_load(out, frequency):
+    """Input impedance of the gain stage at tt, from bits_load."""
+    path = simulate("bits_load", TYPICAL, out) / "bits_load.txt"
     points, vectors = read_wrdata(path, ["s_1_1"])
     if len(points) != len(frequency) or not np.allclose(points, frequency):
         raise MeasurementError(f"{path}: other frequencies than the characterisation")
@@ -101,32 +112,42 @@ def bounds_of(bit, reference):
     return [WIDTH_BOUNDS_UM, WIDTH_BOUNDS_UM] + element + [ret]
 
 
-def penalties(bit, figures):
-    """Squared shortfalls against the budgets less margin, summed over corners."""
+def penalties(bit, figures, margin, rl_margins_db):
+    """Squared shortfalls against the budgets less margin, summed over corners.
+
+    rl_margins_db holds the return loss margins at tt and at the other corners.
+    """
     total = 0.0
     for corner, values in figures.items():
-        rl_target = (RL_TYPICAL_DB if corner == TYPICAL else RL_WORST_DB) - RL_MARGIN_DB
+        if corner == TYPICAL:
+            rl_target = RL_TYPICAL_DB - rl_margins_db[0]
+        else:
+            rl_target = RL_WORST_DB - rl_margins_db[1]
         shortfalls = [
-            values["phase_err_deg"] / bit.phase_deg - MARGIN,
-            values["imbalance_db"] / IMBALANCE_DB - MARGIN,
+            values["phase_err_deg"] / bit.phase_deg - margin,
+            values["imbalance_db"] / IMBALANCE_DB - margin,
             (values["rl_db"] - rl_target) / 4.0,
         ]
         if corner == TYPICAL:
-            shortfalls.append(max(values["loss_hp_db"], values["loss_lp_db"]) / bit.loss_db - MARGIN)
+            shortfalls.append(max(values["loss_hp_db"], values["loss_lp_db"]) / bit.loss_db - margin)
         total += sum(max(0.0, value) ** 2 for value in shortfalls)
     return total
 
 
 def evaluate(design, bit, corners, z_load):
-    return {name: bit_figures(design, corner, corners[TYPICAL], bit.step_deg, z_load) for name, corner in corners.items()}
+    """({corner: mean figures}, {corner: worst figures})."""
+    both = {name: bit_figures(design, corner, corners[TYPICAL], bit.step_deg, z_load) for name, corner in corners.items()}
+    return {name: pair[0] for name, pair in both.items()}, {name: pair[1] for name, pair in both.items()}
 
 
 def cost(design, bit, corners, z_load):
-    figures = evaluate(design, bit, corners, z_load)
-    typical = figures[TYPICAL]
+    mean, worst = evaluate(design, bit, corners, z_load)
+    typical = mean[TYPICAL]
     loss_typical = 0.5 * (typical["loss_hp_db"] + typical["loss_lp_db"])
-    loss_all = np.mean([0.5 * (values["loss_hp_db"] + values["loss_lp_db"]) for values in figures.values()])
-    return loss_typical + 0.25 * loss_all + 100.0 * penalties(bit, figures)
+    loss_all = np.mean([0.5 * (values["loss_hp_db"] + values["loss_lp_db"]) for values in mean.values()])
+    mean_penalty = penalties(bit, mean, MEAN_MARGIN, (bit.rl_margin_db, MEAN_RL_MARGIN_DB))
+    worst_penalty = penalties(bit, worst, WORST_MARGIN, (0.0, 0.0))
+    return loss_typical + 0.25 * loss_all + MEAN_WEIGHT * mean_penalty + WORST_WEIGHT * worst_penalty
 
 
 # ----------------------------------------------------------------------------
@@ -145,8 +166,7 @@ def optimise(bit, corners, z_load=50.0, iterations=DE_ITERATIONS):
                                    tol=0, polish=False, init="latinhypercube", x0=start)
     polished = minimize(objective, found.x, method="Nelder-Mead", bounds=bounds,
                         options={"maxiter": POLISH_ITERATIONS, "xatol": 1e-4, "fatol": 1e-6})
-    best = polished.x if polished.fun <= found.fun else found.x
-    return snap(design_of(best, reference), corners[TYPICAL])
+    return snap(design_of(polished.x, reference), corners[TYPICAL])
 
 
 # ----------------------------------------------------------------------------
@@ -184,18 +204,21 @@ def describe(name, design, bit, corners, z_load):
         print(f"  {label:10}  {value * 1e12:7.4f} pF  cap_mim_m3_1 {layout.count} x W = L = {layout.side_um:.2f} um")
     for label, value in (("l_hp", design.l_hp), ("l_lp", design.l_lp), ("l_ret", design.l_ret)):
         print(f"  {label:10}  {value * 1e9:7.2f} nH  ind_q10")
-    figures = evaluate(design, bit, corners, z_load)
-    print(f"  {'corner':8} {'loss hp':>8} {'loss lp':>8} {'rl':>8} {'imbal':>7} {'phase':>7}")
-    for corner, values in figures.items():
-        print(f"  {corner:8} {values['loss_hp_db']:8.3f} {values['loss_lp_db']:8.3f} {values['rl_db']:8.2f}"
-              f" {values['imbalance_db']:7.3f} {values['phase_err_deg']:7.3f}")
+    mean, worst = evaluate(design, bit, corners, z_load)
+    print(f"  {'corner':8} {'loss hp':>8} {'loss lp':>8} {'rl':>8} {'imbal':>7} {'phase':>7}   worst over switch modes")
+    for corner in mean:
+        line = f"  {corner:8}"
+        for values in (mean[corner], worst[corner]):
+            line += (f" {values['loss_hp_db']:8.3f} {values['loss_lp_db']:8.3f} {values['rl_db']:8.2f}"
+                     f" {values['imbalance_db']:7.3f} {values['phase_err_deg']:7.3f}  ")
+        print(line)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Co-optimise the phase bits over the switch corners.")
     parser.add_argument("--out", default="build/optimize_bits", help="folder for the characterisation runs")
     parser.add_argument("--bits", type=int, nargs="+", default=[45, 180, 90], choices=sorted(BITS))
-    parser.add_argument("--bit90-load", help="wrdata of the gain stage's input s_1_1 over the band, at tt")
+    parser.add_argument("--bit90-amp", action="store_true", help="tune bit90 into the gain stage's input at tt")
     parser.add_argument("--iterations", type=int, default=DE_ITERATIONS)
     parser.add_argument("--json", help="write the chosen values here")
     arguments = parser.parse_args(argv)
@@ -205,8 +228,8 @@ def main(argv=None):
         chosen = {}
         for name in arguments.bits:
             z_load = 50.0
-            if name == 90 and arguments.bit90_load:
-                z_load = read_load(arguments.bit90_load, frequency)
+            if name == 90 and arguments.bit90_amp:
+                z_load = amplifier_load(arguments.out, frequency)
             design = optimise(BITS[name], corners, z_load, arguments.iterations)
             describe(name, design, BITS[name], corners, z_load)
             chosen[name] = schematic_values(design, corners[TYPICAL])

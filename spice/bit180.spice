@@ -7,8 +7,8 @@
 xcore rfi rfo gh gl vss hp_a hp_b lp_a lp_b bit180_core
 
 * high-pass shunt inductors
-xlhpa hp_a vss ind_q10 l=3.01n
-xlhpb hp_b vss ind_q10 l=3.01n
+xlhpa hp_a vss ind_q10 l=3.00n
+xlhpb hp_b vss ind_q10 l=3.00n
 
 * low-pass series inductor and returns
 xllp  lp_a lp_b ind_q10 l=3.26n

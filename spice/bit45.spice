@@ -7,11 +7,11 @@
 xcore rfi rfo gh gl vss hp_a hp_b lp_a lp_b bit45_core
 
 * high-pass shunt inductors
-xlhpa hp_a vss ind_q10 l=8.24n
-xlhpb hp_b vss ind_q10 l=8.24n
+xlhpa hp_a vss ind_q10 l=8.64n
+xlhpb hp_b vss ind_q10 l=8.64n
 
 * low-pass series inductor and returns
-xllp  lp_a lp_b ind_q10 l=1.91n
+xllp  lp_a lp_b ind_q10 l=1.45n
 xlrta lp_a vss  ind_q10 l=20.00n
 xlrtb lp_b vss  ind_q10 l=20.00n
 .ends bit45

@@ -7,11 +7,11 @@
 xcore rfi rfo gh gl vss hp_a hp_b lp_a lp_b bit90_core
 
 * high-pass shunt inductors
-xlhpa hp_a vss ind_q10 l=4.65n
-xlhpb hp_b vss ind_q10 l=4.65n
+xlhpa hp_a vss ind_q10 l=5.16n
+xlhpb hp_b vss ind_q10 l=5.16n
 
 * low-pass series inductor and returns
-xllp  lp_a lp_b ind_q10 l=2.77n
-xlrta lp_a vss  ind_q10 l=20.94n
-xlrtb lp_b vss  ind_q10 l=20.94n
+xllp  lp_a lp_b ind_q10 l=2.58n
+xlrta lp_a vss  ind_q10 l=20.97n
+xlrtb lp_b vss  ind_q10 l=20.97n
 .ends bit90

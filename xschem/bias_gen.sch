@@ -13,7 +13,7 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=x1}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=n1}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-T {as the stage diode: L, density and Vds} 40 40 0 0 0.2 0.2 {}
+T {L, density and Vds of the stage diode} 40 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 360 0 0 0 {name=M2 W=16 L=0.15 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 -30 0 0 {name=l5 lab=x2}
 C {lab_pin.sym} 340 0 0 0 {name=l6 lab=n1}
@@ -25,18 +25,18 @@ C {lab_pin.sym} 740 -30 0 0 {name=l9 lab=n1}
 C {lab_pin.sym} 700 0 0 0 {name=l10 lab=p1}
 C {lab_pin.sym} 740 30 0 0 {name=l11 lab=x1}
 C {lab_pin.sym} 740 0 0 0 {name=l12 lab=vss}
-T {cascode, holds M1 Vds near 0.3 V} 760 40 0 0 0.2 0.2 {}
+T {cascode, holds M1 Vds near 0.2 V} 760 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1080 0 0 0 {name=M15 W=8 L=0.15 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1100 -30 0 0 {name=l13 lab=n2}
 C {lab_pin.sym} 1060 0 0 0 {name=l14 lab=p1}
 C {lab_pin.sym} 1100 30 0 0 {name=l15 lab=x2}
 C {lab_pin.sym} 1100 0 0 0 {name=l16 lab=vss}
-T {cascode, M2 Vds off vdd} 1120 40 0 0 0.2 0.2 {}
+T {cascode, keeps vdd off the M2 Vds} 1120 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1440 0 0 0 {name=R1 W=1.41 L=5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1440 -30 0 0 {name=l17 lab=ns}
 C {lab_pin.sym} 1440 30 0 0 {name=l18 lab=vss}
 C {lab_pin.sym} 1420 0 0 0 {name=l19 lab=vss}
-T {Rs} 1480 40 0 0 0.2 0.2 {}
+T {Rs, 55 uA a branch at tt} 1480 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1800 0 0 0 {name=R2 W=0.35 L=4.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1800 -30 0 0 {name=l20 lab=p1}
 C {lab_pin.sym} 1800 30 0 0 {name=l21 lab=n1}
@@ -47,7 +47,7 @@ C {lab_pin.sym} 20 290 0 0 {name=l23 lab=p1}
 C {lab_pin.sym} -20 260 0 0 {name=l24 lab=n2}
 C {lab_pin.sym} 20 230 0 0 {name=l25 lab=vdd}
 C {lab_pin.sym} 20 260 0 0 {name=l26 lab=vdd}
-T {wide: n2 must clear two nfets at ss_cold} 40 300 0 0 0.2 0.2 {}
+T {wide, so n2 clears two nfets at ss_cold} 40 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 360 260 0 0 {name=M4 W=120 L=1 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 290 0 0 {name=l27 lab=n2}
 C {lab_pin.sym} 340 260 0 0 {name=l28 lab=n2}
@@ -59,7 +59,7 @@ C {lab_pin.sym} 740 290 0 0 {name=l31 lab=ib}
 C {lab_pin.sym} 700 260 0 0 {name=l32 lab=n2}
 C {lab_pin.sym} 740 230 0 0 {name=l33 lab=vdd}
 C {lab_pin.sym} 740 260 0 0 {name=l34 lab=vdd}
-T {ib out, 1:2} 760 300 0 0 0.2 0.2 {}
+T {ib out, 1:2, 110 uA at tt} 760 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1080 260 0 0 {name=M6 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1100 290 0 0 {name=l35 lab=n2}
 C {lab_pin.sym} 1060 260 0 0 {name=l36 lab=en}

@@ -70,18 +70,18 @@ T {W 90 in 5 um fingers, co-optimised with the arm} 1420 80 0 0 0.2 0.2 {}
 C {capa.sym} 1600 100 0 0 {name=Cw10 m=1 value=2f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1600 70 0 1 {name=l35 sig_type=std_logic lab=glp2}
 C {lab_pin.sym} 1600 130 0 1 {name=l36 sig_type=std_logic lab=vss}
-T {c_hp 1.403 pF as 2 squares, co-optimised series C of the high-pass PI} 0 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 40 380 0 0 {name=C1 model=cap_mim_m3_1 W=18.58 L=18.58 MF=1 spiceprefix=X}
+T {c_hp 1.402 pF as 2 squares, co-optimised series C of the high-pass PI} 0 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 40 380 0 0 {name=C1 model=cap_mim_m3_1 W=18.57 L=18.57 MF=1 spiceprefix=X}
 C {lab_pin.sym} 40 350 0 1 {name=l37 sig_type=std_logic lab=hp_a}
 C {lab_pin.sym} 40 410 0 1 {name=l38 sig_type=std_logic lab=hp_b}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 240 380 0 0 {name=C2 model=cap_mim_m3_1 W=18.58 L=18.58 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 240 380 0 0 {name=C2 model=cap_mim_m3_1 W=18.57 L=18.57 MF=1 spiceprefix=X}
 C {lab_pin.sym} 240 350 0 1 {name=l39 sig_type=std_logic lab=hp_b}
 C {lab_pin.sym} 240 410 0 1 {name=l40 sig_type=std_logic lab=hp_a}
-T {c_lp 1.301 pF a side as 1 square(s), co-optimised shunt C of the low-pass PI} 0 500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 40 620 0 0 {name=C3 model=cap_mim_m3_1 W=25.35 L=25.35 MF=1 spiceprefix=X}
+T {c_lp 1.293 pF a side as 1 square(s), co-optimised shunt C of the low-pass PI} 0 500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 40 620 0 0 {name=C3 model=cap_mim_m3_1 W=25.28 L=25.28 MF=1 spiceprefix=X}
 C {lab_pin.sym} 40 590 0 1 {name=l41 sig_type=std_logic lab=lp_a}
 C {lab_pin.sym} 40 650 0 1 {name=l42 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 240 620 0 0 {name=C4 model=cap_mim_m3_1 W=25.35 L=25.35 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 240 620 0 0 {name=C4 model=cap_mim_m3_1 W=25.28 L=25.28 MF=1 spiceprefix=X}
 C {lab_pin.sym} 240 590 0 1 {name=l43 sig_type=std_logic lab=lp_b}
 C {lab_pin.sym} 240 650 0 1 {name=l44 sig_type=std_logic lab=vss}
 T {estimated wire load} 1000 260 0 0 0.2 0.2 {}

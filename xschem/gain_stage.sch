@@ -14,58 +14,58 @@ C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=R1 W=0.35 L=1.2 model=res_high_po
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=in}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=vss}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=vss}
-T {port shunt, holds mu above 1 at 10 MHz} 40 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 360 0 0 0 {name=C1 model=cap_mim_m3_1 W=63 L=63 MF=1 spiceprefix=X}
+T {port shunt 2 kOhm, mu above 1.02 at 10 MHz} 40 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 360 0 0 0 {name=C1 model=cap_mim_m3_1 W=68 L=68 MF=1 spiceprefix=X}
 C {lab_pin.sym} 360 -30 0 0 {name=l4 lab=in}
 C {lab_pin.sym} 360 30 0 0 {name=l5 lab=g1}
-T {input coupling} 400 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 0 0 0 {name=M1 W=280 L=0.15 nf=56 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {input coupling 9 pF} 400 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 0 0 0 {name=M1 W=340 L=0.15 nf=68 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 -30 0 0 {name=l6 lab=x}
 C {lab_pin.sym} 700 0 0 0 {name=l7 lab=g1}
 C {lab_pin.sym} 740 30 0 0 {name=l8 lab=vss}
 C {lab_pin.sym} 740 0 0 0 {name=l9 lab=vss}
-T {CS, mirror of M5} 760 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 0 0 0 {name=M2 W=140 L=0.15 nf=28 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {CS, 42 times M5, 4.1 mA at tt} 760 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 0 0 0 {name=M2 W=340 L=0.15 nf=68 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1100 -30 0 0 {name=l10 lab=d}
 C {lab_pin.sym} 1060 0 0 0 {name=l11 lab=vcas}
 C {lab_pin.sym} 1100 30 0 0 {name=l12 lab=x}
 C {lab_pin.sym} 1100 0 0 0 {name=l13 lab=vss}
-T {cascode} 1120 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1440 0 0 0 {name=R2 W=5.73 L=2.8 model=res_high_po spiceprefix=X mult=1}
+T {cascode, density of M1} 1120 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1440 0 0 0 {name=R2 W=5.73 L=1.9 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1440 -30 0 0 {name=l14 lab=vdd}
 C {lab_pin.sym} 1440 30 0 0 {name=l15 lab=d}
 C {lab_pin.sym} 1420 0 0 0 {name=l16 lab=vss}
-T {RD, poly like Rs so gain tracks gm R} 1480 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1800 0 0 0 {name=R3 W=5.73 L=3.45 model=res_high_po spiceprefix=X mult=1}
+T {RD 180 ohm, poly like Rs so gain tracks gm R} 1480 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1800 0 0 0 {name=R3 W=5.73 L=3.25 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1800 -30 0 0 {name=l17 lab=d}
 C {lab_pin.sym} 1800 30 0 0 {name=l18 lab=nf}
 C {lab_pin.sym} 1780 0 0 0 {name=l19 lab=vss}
-T {Rf, input match} 1840 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 260 0 0 {name=C2 model=cap_mim_m3_1 W=33 L=33 MF=1 spiceprefix=X}
+T {Rf 257 ohm, sets S21 and the 50 ohm input} 1840 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 260 0 0 {name=C2 model=cap_mim_m3_1 W=36 L=36 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 230 0 0 {name=l20 lab=nf}
 C {lab_pin.sym} 0 290 0 0 {name=l21 lab=g1}
-T {Rf carries no DC} 40 300 0 0 0.2 0.2 {}
+T {keeps DC out of Rf} 40 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 360 260 0 0 {name=C3 model=cap_mim_m3_1 W=28 L=28 MF=1 spiceprefix=X}
 C {lab_pin.sym} 360 230 0 0 {name=l22 lab=d}
 C {lab_pin.sym} 360 290 0 0 {name=l23 lab=gsf}
-T {follower gate coupling} 400 300 0 0 0.2 0.2 {}
+T {follower gate coupling, 17 ns with R4} 400 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 720 260 0 0 {name=R4 W=0.35 L=10 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 720 230 0 0 {name=l24 lab=vdd}
 C {lab_pin.sym} 720 290 0 0 {name=l25 lab=gsf}
 C {lab_pin.sym} 700 260 0 0 {name=l26 lab=vss}
-T {follower gate at vdd} 760 300 0 0 0.2 0.2 {}
+T {follower gate biased at vdd} 760 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1080 260 0 0 {name=M3 W=100 L=0.15 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1100 230 0 0 {name=l27 lab=vdd}
+C {lab_pin.sym} 1100 230 0 0 {name=l27 lab=fd}
 C {lab_pin.sym} 1060 260 0 0 {name=l28 lab=gsf}
 C {lab_pin.sym} 1100 290 0 0 {name=l29 lab=s}
 C {lab_pin.sym} 1100 260 0 0 {name=l30 lab=vss}
-T {follower} 1120 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 260 0 0 {name=M4 W=310 L=0.5 nf=64 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {follower, about 35 ohm out} 1120 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 260 0 0 {name=M4 W=380 L=0.5 nf=76 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1460 230 0 0 {name=l31 lab=s}
 C {lab_pin.sym} 1420 260 0 0 {name=l32 lab=gsk}
 C {lab_pin.sym} 1460 290 0 0 {name=l33 lab=vss}
 C {lab_pin.sym} 1460 260 0 0 {name=l34 lab=vss}
-T {sink, 2.8 mA at ss_cold} 1480 300 0 0 0.2 0.2 {}
+T {sink, L 0.5 holds 3 to 3.5 mA over corners} 1480 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 260 0 0 {name=C4 model=cap_mim_m3_1 W=60 L=60 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1800 230 0 0 {name=l35 lab=so}
 C {lab_pin.sym} 1800 290 0 0 {name=l36 lab=out}
@@ -81,18 +81,18 @@ C {lab_pin.sym} 340 520 0 0 {name=l41 lab=vb}
 C {lab_pin.sym} 380 550 0 0 {name=l42 lab=vss}
 C {lab_pin.sym} 380 520 0 0 {name=l43 lab=vss}
 T {ib diode, density of the bias M1} 400 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 520 0 0 {name=M13 W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 720 520 0 0 {name=M13 W=8 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 490 0 0 {name=l44 lab=vb}
 C {lab_pin.sym} 700 520 0 0 {name=l45 lab=ib}
 C {lab_pin.sym} 740 550 0 0 {name=l46 lab=xr}
 C {lab_pin.sym} 740 520 0 0 {name=l47 lab=vss}
-T {replica cascode, M5 sees the Vds of M1} 760 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1080 520 0 0 {name=R6 W=0.35 L=4.5 model=res_high_po spiceprefix=X mult=1}
+T {replica of M2, so M5 sees the Vds of M1} 760 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1080 520 0 0 {name=R6 W=0.35 L=5.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1080 490 0 0 {name=l48 lab=ib}
 C {lab_pin.sym} 1080 550 0 0 {name=l49 lab=vb}
 C {lab_pin.sym} 1060 520 0 0 {name=l50 lab=vss}
-T {Rc, two in parallel as ib is twice the bias branch} 1120 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1440 520 0 0 {name=R15 W=0.35 L=4.5 model=res_high_po spiceprefix=X mult=1}
+T {Rc, two in parallel for twice the bias branch current} 1120 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1440 520 0 0 {name=R15 W=0.35 L=5.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1440 490 0 0 {name=l51 lab=ib}
 C {lab_pin.sym} 1440 550 0 0 {name=l52 lab=vb}
 C {lab_pin.sym} 1420 520 0 0 {name=l53 lab=vss}
@@ -100,135 +100,121 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 520 0 0 {name=C5 model=cap_mim_m3_1 W=32 
 C {lab_pin.sym} 1800 490 0 0 {name=l54 lab=vb}
 C {lab_pin.sym} 1800 550 0 0 {name=l55 lab=vss}
 T {RF ground on vb} 1840 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 780 0 0 {name=R7 W=0.35 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 780 0 0 {name=R7 W=0.69 L=0.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 750 0 0 {name=l56 lab=vb}
 C {lab_pin.sym} 0 810 0 0 {name=l57 lab=g1}
 C {lab_pin.sym} -20 780 0 0 {name=l58 lab=vss}
-T {CS gate bias} 40 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 360 780 0 0 {name=M6 W=5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 380 810 0 0 {name=l59 lab=vcas}
-C {lab_pin.sym} 340 780 0 0 {name=l60 lab=amp_b}
-C {lab_pin.sym} 380 750 0 0 {name=l61 lab=ib}
-C {lab_pin.sym} 380 780 0 0 {name=l62 lab=vdd}
-T {cascode gate pass} 400 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 780 0 0 {name=M7 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 740 750 0 0 {name=l63 lab=vcas}
-C {lab_pin.sym} 700 780 0 0 {name=l64 lab=amp_b}
-C {lab_pin.sym} 740 810 0 0 {name=l65 lab=vss}
-C {lab_pin.sym} 740 780 0 0 {name=l66 lab=vss}
-T {mute: cascode off} 760 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 780 0 0 {name=C6 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1080 750 0 0 {name=l67 lab=vcas}
-C {lab_pin.sym} 1080 810 0 0 {name=l68 lab=vss}
-T {RF ground on cascode gate} 1120 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 780 0 0 {name=M8 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1460 750 0 0 {name=l69 lab=vb}
-C {lab_pin.sym} 1420 780 0 0 {name=l70 lab=amp_on}
-C {lab_pin.sym} 1460 810 0 0 {name=l71 lab=gt}
-C {lab_pin.sym} 1460 780 0 0 {name=l72 lab=vss}
-T {sink gate pass} 1480 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 780 0 0 {name=M9 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 810 0 0 {name=l73 lab=vb}
-C {lab_pin.sym} 1780 780 0 0 {name=l74 lab=amp_b}
-C {lab_pin.sym} 1820 750 0 0 {name=l75 lab=gt}
-C {lab_pin.sym} 1820 780 0 0 {name=l76 lab=vdd}
-C {sky130_fd_pr/res_high_po.sym} 0 1040 0 0 {name=R8 W=0.35 L=5 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 1010 0 0 {name=l77 lab=gt}
-C {lab_pin.sym} 0 1070 0 0 {name=l78 lab=gsk}
-C {lab_pin.sym} -20 1040 0 0 {name=l79 lab=vss}
-T {keeps RF off vb} 40 1080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 360 1040 0 0 {name=M10 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 380 1010 0 0 {name=l80 lab=gsk}
-C {lab_pin.sym} 340 1040 0 0 {name=l81 lab=amp_b}
-C {lab_pin.sym} 380 1070 0 0 {name=l82 lab=vss}
-C {lab_pin.sym} 380 1040 0 0 {name=l83 lab=vss}
-T {mute: sink off} 400 1080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 720 1040 0 0 {name=M11 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 740 1070 0 0 {name=l84 lab=amp_b}
-C {lab_pin.sym} 700 1040 0 0 {name=l85 lab=amp_on}
-C {lab_pin.sym} 740 1010 0 0 {name=l86 lab=vdd}
-C {lab_pin.sym} 740 1040 0 0 {name=l87 lab=vdd}
-T {amp_on inverter} 760 1080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 1040 0 0 {name=M12 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1100 1010 0 0 {name=l88 lab=amp_b}
-C {lab_pin.sym} 1060 1040 0 0 {name=l89 lab=amp_on}
-C {lab_pin.sym} 1100 1070 0 0 {name=l90 lab=vss}
-C {lab_pin.sym} 1100 1040 0 0 {name=l91 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1440 1040 0 0 {name=R9 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1440 1010 0 0 {name=l92 lab=s}
-C {lab_pin.sym} 1440 1070 0 0 {name=l93 lab=so}
-C {lab_pin.sym} 1420 1040 0 0 {name=l94 lab=vss}
-T {build-out, 6 in parallel} 1480 1080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1800 1040 0 0 {name=R10 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1800 1010 0 0 {name=l95 lab=s}
-C {lab_pin.sym} 1800 1070 0 0 {name=l96 lab=so}
-C {lab_pin.sym} 1780 1040 0 0 {name=l97 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 0 1300 0 0 {name=R11 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 1270 0 0 {name=l98 lab=s}
-C {lab_pin.sym} 0 1330 0 0 {name=l99 lab=so}
-C {lab_pin.sym} -20 1300 0 0 {name=l100 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 360 1300 0 0 {name=R12 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 360 1270 0 0 {name=l101 lab=s}
-C {lab_pin.sym} 360 1330 0 0 {name=l102 lab=so}
-C {lab_pin.sym} 340 1300 0 0 {name=l103 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 720 1300 0 0 {name=R13 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 720 1270 0 0 {name=l104 lab=s}
-C {lab_pin.sym} 720 1330 0 0 {name=l105 lab=so}
-C {lab_pin.sym} 700 1300 0 0 {name=l106 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1080 1300 0 0 {name=R14 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1080 1270 0 0 {name=l107 lab=s}
-C {lab_pin.sym} 1080 1330 0 0 {name=l108 lab=so}
-C {lab_pin.sym} 1060 1300 0 0 {name=l109 lab=vss}
-C {capa.sym} 1440 1300 0 0 {name=Cw1 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1440 1270 0 0 {name=l110 lab=g1}
-C {lab_pin.sym} 1440 1330 0 0 {name=l111 lab=vss}
+T {CS gate bias, 18 ns with C1 and C2} 40 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 360 780 0 0 {name=R16 W=0.35 L=8 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 360 750 0 0 {name=l59 lab=ib}
+C {lab_pin.sym} 360 810 0 0 {name=l60 lab=vcas}
+C {lab_pin.sym} 340 780 0 0 {name=l61 lab=vss}
+T {cascode gate feed, 17 ns with C6 and M2} 400 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 720 780 0 0 {name=C6 model=cap_mim_m3_1 W=28 L=28 MF=1 spiceprefix=X}
+C {lab_pin.sym} 720 750 0 0 {name=l62 lab=vcas}
+C {lab_pin.sym} 720 810 0 0 {name=l63 lab=vss}
+T {RF ground on cascode gate} 760 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1080 780 0 0 {name=R8 W=0.35 L=5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1080 750 0 0 {name=l64 lab=vb}
+C {lab_pin.sym} 1080 810 0 0 {name=l65 lab=gsk}
+C {lab_pin.sym} 1060 780 0 0 {name=l66 lab=vss}
+T {sink gate, keeps RF off vb} 1120 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1440 780 0 0 {name=M6 W=300 L=0.15 nf=60 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1460 810 0 0 {name=l67 lab=fd}
+C {lab_pin.sym} 1420 780 0 0 {name=l68 lab=amp_b}
+C {lab_pin.sym} 1460 750 0 0 {name=l69 lab=vdd}
+C {lab_pin.sym} 1460 780 0 0 {name=l70 lab=vdd}
+T {mute opens the follower drain} 1480 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 780 0 0 {name=M11 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 810 0 0 {name=l71 lab=amp_b}
+C {lab_pin.sym} 1780 780 0 0 {name=l72 lab=amp_on}
+C {lab_pin.sym} 1820 750 0 0 {name=l73 lab=vdd}
+C {lab_pin.sym} 1820 780 0 0 {name=l74 lab=vdd}
+T {amp_on inverter} 1840 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1040 0 0 {name=M12 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1010 0 0 {name=l75 lab=amp_b}
+C {lab_pin.sym} -20 1040 0 0 {name=l76 lab=amp_on}
+C {lab_pin.sym} 20 1070 0 0 {name=l77 lab=vss}
+C {lab_pin.sym} 20 1040 0 0 {name=l78 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 360 1040 0 0 {name=R9 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 360 1010 0 0 {name=l79 lab=s}
+C {lab_pin.sym} 360 1070 0 0 {name=l80 lab=so}
+C {lab_pin.sym} 340 1040 0 0 {name=l81 lab=vss}
+T {build-out, 6 in parallel for 50 ohm out} 400 1080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 720 1040 0 0 {name=R10 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 720 1010 0 0 {name=l82 lab=s}
+C {lab_pin.sym} 720 1070 0 0 {name=l83 lab=so}
+C {lab_pin.sym} 700 1040 0 0 {name=l84 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1080 1040 0 0 {name=R11 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1080 1010 0 0 {name=l85 lab=s}
+C {lab_pin.sym} 1080 1070 0 0 {name=l86 lab=so}
+C {lab_pin.sym} 1060 1040 0 0 {name=l87 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1440 1040 0 0 {name=R12 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1440 1010 0 0 {name=l88 lab=s}
+C {lab_pin.sym} 1440 1070 0 0 {name=l89 lab=so}
+C {lab_pin.sym} 1420 1040 0 0 {name=l90 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1800 1040 0 0 {name=R13 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1800 1010 0 0 {name=l91 lab=s}
+C {lab_pin.sym} 1800 1070 0 0 {name=l92 lab=so}
+C {lab_pin.sym} 1780 1040 0 0 {name=l93 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 0 1300 0 0 {name=R14 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 1270 0 0 {name=l94 lab=s}
+C {lab_pin.sym} 0 1330 0 0 {name=l95 lab=so}
+C {lab_pin.sym} -20 1300 0 0 {name=l96 lab=vss}
+C {capa.sym} 360 1300 0 0 {name=Cw1 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 360 1270 0 0 {name=l97 lab=g1}
+C {lab_pin.sym} 360 1330 0 0 {name=l98 lab=vss}
+T {estimated wire load} 400 1340 0 0 0.2 0.2 {}
+C {capa.sym} 720 1300 0 0 {name=Cw2 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 720 1270 0 0 {name=l99 lab=x}
+C {lab_pin.sym} 720 1330 0 0 {name=l100 lab=vss}
+T {estimated wire load} 760 1340 0 0 0.2 0.2 {}
+C {capa.sym} 1080 1300 0 0 {name=Cw3 m=1 value=8f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1080 1270 0 0 {name=l101 lab=d}
+C {lab_pin.sym} 1080 1330 0 0 {name=l102 lab=vss}
+T {estimated wire load} 1120 1340 0 0 0.2 0.2 {}
+C {capa.sym} 1440 1300 0 0 {name=Cw4 m=1 value=4f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1440 1270 0 0 {name=l103 lab=gsf}
+C {lab_pin.sym} 1440 1330 0 0 {name=l104 lab=vss}
 T {estimated wire load} 1480 1340 0 0 0.2 0.2 {}
-C {capa.sym} 1800 1300 0 0 {name=Cw2 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1800 1270 0 0 {name=l112 lab=x}
-C {lab_pin.sym} 1800 1330 0 0 {name=l113 lab=vss}
+C {capa.sym} 1800 1300 0 0 {name=Cw5 m=1 value=8f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1800 1270 0 0 {name=l105 lab=s}
+C {lab_pin.sym} 1800 1330 0 0 {name=l106 lab=vss}
 T {estimated wire load} 1840 1340 0 0 0.2 0.2 {}
-C {capa.sym} 0 1560 0 0 {name=Cw3 m=1 value=8f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 0 1530 0 0 {name=l114 lab=d}
-C {lab_pin.sym} 0 1590 0 0 {name=l115 lab=vss}
+C {capa.sym} 0 1560 0 0 {name=Cw6 m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 0 1530 0 0 {name=l107 lab=vb}
+C {lab_pin.sym} 0 1590 0 0 {name=l108 lab=vss}
 T {estimated wire load} 40 1600 0 0 0.2 0.2 {}
-C {capa.sym} 360 1560 0 0 {name=Cw4 m=1 value=4f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 360 1530 0 0 {name=l116 lab=gsf}
-C {lab_pin.sym} 360 1590 0 0 {name=l117 lab=vss}
+C {capa.sym} 360 1560 0 0 {name=Cw13 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 360 1530 0 0 {name=l109 lab=xr}
+C {lab_pin.sym} 360 1590 0 0 {name=l110 lab=vss}
 T {estimated wire load} 400 1600 0 0 0.2 0.2 {}
-C {capa.sym} 720 1560 0 0 {name=Cw5 m=1 value=8f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 720 1530 0 0 {name=l118 lab=s}
-C {lab_pin.sym} 720 1590 0 0 {name=l119 lab=vss}
+C {capa.sym} 720 1560 0 0 {name=Cw7 m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 720 1530 0 0 {name=l111 lab=vcas}
+C {lab_pin.sym} 720 1590 0 0 {name=l112 lab=vss}
 T {estimated wire load} 760 1600 0 0 0.2 0.2 {}
-C {capa.sym} 1080 1560 0 0 {name=Cw6 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1080 1530 0 0 {name=l120 lab=vb}
-C {lab_pin.sym} 1080 1590 0 0 {name=l121 lab=vss}
+C {capa.sym} 1080 1560 0 0 {name=Cw8 m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1080 1530 0 0 {name=l113 lab=gsk}
+C {lab_pin.sym} 1080 1590 0 0 {name=l114 lab=vss}
 T {estimated wire load} 1120 1600 0 0 0.2 0.2 {}
-C {capa.sym} 1440 1560 0 0 {name=Cw13 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1440 1530 0 0 {name=l122 lab=xr}
-C {lab_pin.sym} 1440 1590 0 0 {name=l123 lab=vss}
+C {capa.sym} 1440 1560 0 0 {name=Cw14 m=1 value=4f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1440 1530 0 0 {name=l115 lab=fd}
+C {lab_pin.sym} 1440 1590 0 0 {name=l116 lab=vss}
 T {estimated wire load} 1480 1600 0 0 0.2 0.2 {}
-C {capa.sym} 1800 1560 0 0 {name=Cw7 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1800 1530 0 0 {name=l124 lab=vcas}
-C {lab_pin.sym} 1800 1590 0 0 {name=l125 lab=vss}
+C {capa.sym} 1800 1560 0 0 {name=Cw9 m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1800 1530 0 0 {name=l117 lab=nf}
+C {lab_pin.sym} 1800 1590 0 0 {name=l118 lab=vss}
 T {estimated wire load} 1840 1600 0 0 0.2 0.2 {}
-C {capa.sym} 0 1820 0 0 {name=Cw8 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 0 1790 0 0 {name=l126 lab=gsk}
-C {lab_pin.sym} 0 1850 0 0 {name=l127 lab=vss}
+C {capa.sym} 0 1820 0 0 {name=Cw10 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 0 1790 0 0 {name=l119 lab=in}
+C {lab_pin.sym} 0 1850 0 0 {name=l120 lab=vss}
 T {estimated wire load} 40 1860 0 0 0.2 0.2 {}
-C {capa.sym} 360 1820 0 0 {name=Cw9 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 360 1790 0 0 {name=l128 lab=nf}
-C {lab_pin.sym} 360 1850 0 0 {name=l129 lab=vss}
+C {capa.sym} 360 1820 0 0 {name=Cw11 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 360 1790 0 0 {name=l121 lab=out}
+C {lab_pin.sym} 360 1850 0 0 {name=l122 lab=vss}
 T {estimated wire load} 400 1860 0 0 0.2 0.2 {}
-C {capa.sym} 720 1820 0 0 {name=Cw10 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 720 1790 0 0 {name=l130 lab=in}
-C {lab_pin.sym} 720 1850 0 0 {name=l131 lab=vss}
+C {capa.sym} 720 1820 0 0 {name=Cw12 m=1 value=4f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 720 1790 0 0 {name=l123 lab=so}
+C {lab_pin.sym} 720 1850 0 0 {name=l124 lab=vss}
 T {estimated wire load} 760 1860 0 0 0.2 0.2 {}
-C {capa.sym} 1080 1820 0 0 {name=Cw11 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1080 1790 0 0 {name=l132 lab=out}
-C {lab_pin.sym} 1080 1850 0 0 {name=l133 lab=vss}
-T {estimated wire load} 1120 1860 0 0 0.2 0.2 {}
-C {capa.sym} 1440 1820 0 0 {name=Cw12 m=1 value=4f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1440 1790 0 0 {name=l134 lab=so}
-C {lab_pin.sym} 1440 1850 0 0 {name=l135 lab=vss}
-T {estimated wire load} 1480 1860 0 0 0.2 0.2 {}
 T {gain_stage  shunt-feedback cascode CS with follower output} 0 -300 0 0 0.3 0.3 {}
