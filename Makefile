@@ -19,7 +19,7 @@ at_args       = $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 SIM           = signoff sim $(CONFIG)
 
 .PHONY: all netlist rtl states bits order wakeup power powerdown noise p1db \
-        stability startup mismatch headroom test signoff clean
+        stability startup mismatch headroom optimize-bits test signoff clean
 
 all: netlist rtl
 
@@ -52,6 +52,12 @@ build/rtl/wake_seq.vvp: rtl/wake_seq.sv
 # ----------------------------------------------------------------------------
 states bits wakeup power powerdown noise p1db stability startup mismatch headroom: netlist rtl
 	$(SIM) $@ --corner $(call corner_name,$(CORNER)) $(at_args)
+
+# ----------------------------------------------------------------------------
+# Bit co-optimisation over the switch corners
+# ----------------------------------------------------------------------------
+optimize-bits: netlist
+	$(PYTHON) -m indigo_vane.optimize_bits --bit90-amp --json build/optimize_bits/values.json
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

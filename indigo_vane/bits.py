@@ -8,8 +8,8 @@ import numpy as np
 from .phase import wrap_error
 from .sdata import MeasurementError, db, print_figure, read_wrdata, run_folder
 
-POINTS = 21
-BAND_HZ = (2.3e9, 2.5e9)
+POINTS    = 21
+BAND_HZ   = (2.3e9, 2.5e9)
 CENTRE_HZ = 2.4e9
 
 # step in degrees and the bit's input port

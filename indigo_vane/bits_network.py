@@ -8,16 +8,16 @@ import numpy as np
 
 from .bits_switch import CENTRE_HZ, FINGER_WIDTH_UM, centre_index
 
-Z0 = 50.0
+Z0              = 50.0
 MIM_MAX_SIDE_UM = 30.0
-WIDTH_STEP_UM = 10.0
-Q_INDUCTOR = 10.0
+WIDTH_STEP_UM   = 10.0
+Q_INDUCTOR      = 10.0
 
 # node order of the core and its driver
 RFI, RFO, HP_A, HP_B, LP_A, LP_B, GH, GL = range(8)
 PORTS = [RFI, RFO]
 INNER = [HP_A, HP_B, LP_A, LP_B, GH, GL]
-ARMS = [HP_A, HP_B, LP_A, LP_B]
+ARMS  = [HP_A, HP_B, LP_A, LP_B]
 
 # switch model modes (hp in, hp out, lp in, lp out): the mean of both, then each switch alone in mode f
 MEAN_MODES = [(None,) * 4]
@@ -25,7 +25,7 @@ SPREAD_MODES = MEAN_MODES + [tuple("f" if index == switch else None for index in
 
 # estimated wire loads, F
 WIRE_COMMON = 10e-15
-WIRE_INNER = 5e-15
+WIRE_INNER  = 5e-15
 
 
 @dataclass(frozen=True)

@@ -10,18 +10,18 @@ import numpy as np
 from .sdata import MeasurementError, print_figure, read_wrdata, run_folder
 
 # reference devices of benches/switch_char.sp
-WIDTHS_UM = (100.0, 300.0)
-FINGER_WIDTH_UM = 5.0
-MIM_SIDES_UM = (20.0, 10.0)
+WIDTHS_UM           = (100.0, 300.0)
+FINGER_WIDTH_UM     = 5.0
+MIM_SIDES_UM        = (20.0, 10.0)
 RESISTOR_LENGTHS_UM = (10.0, 30.0)
-RESISTOR_WIDTH_UM = 0.35
-POINTS = 21
-BAND_HZ = (2.3e9, 2.5e9)
-CENTRE_HZ = 2.4e9
+RESISTOR_WIDTH_UM   = 0.35
+POINTS              = 21
+BAND_HZ             = (2.3e9, 2.5e9)
+CENTRE_HZ           = 2.4e9
 
 # terminal sources, in the column order of every run file
 STATES = ("on", "off")
-MODES = ("f", "r")
+MODES  = ("f", "r")
 SWITCH_SOURCES = [f"v{state}{mode}{terminal}" for state in STATES for mode in MODES for terminal in (1, 2, 3)]
 SOURCES = SWITCH_SOURCES + ["vdrv01", "vdrv02", "vdrv11", "vdrv12", "vgate", "vmim20", "vmim10"]
 COLUMNS = (1, 2, 3)

@@ -16,7 +16,7 @@ from .bits_network import BitDesign, bit_figures, fingers, mim_layout, snap, tex
 from .bits_switch import CENTRE_HZ, RESISTOR_WIDTH_UM, read_corner
 from .sdata import MeasurementError, read_wrdata
 
-CONFIG = "signoff/indigo_vane.toml"
+CONFIG  = "signoff/indigo_vane.toml"
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 TYPICAL = "tt"
 
@@ -24,20 +24,21 @@ TYPICAL = "tt"
 # Budgets
 # ----------------------------------------------------------------------------
 RL_TYPICAL_DB = -20.0
-RL_WORST_DB = -16.0
-IMBALANCE_DB = 0.3
+RL_WORST_DB   = -16.0
+IMBALANCE_DB  = 0.3
 
 # The mean switch must sit inside every budget with room to spare. The worst
 # over switch modes is a numerical spread of the transistor model, not of the
 # circuit, so it is only kept inside the budgets where that comes cheap.
-MEAN_MARGIN = 0.8
+MEAN_MARGIN       = 0.8
 MEAN_RL_MARGIN_DB = 2.0
-MEAN_WEIGHT = 100.0
-WORST_MARGIN = 1.0
-WORST_WEIGHT = 30.0
+MEAN_WEIGHT       = 100.0
+WORST_MARGIN      = 1.0
+WORST_WEIGHT      = 30.0
 
-# gate resistor against gate reactance at 2.4 GHz, at tt
-GATE_RATIO = 52.0
+# gate resistor against gate reactance at 2.4 GHz at tt, so that res_high_po
+# still holds fifty times at ff_cold, where it is lowest
+GATE_RATIO = 58.0
 
 
 @dataclass(frozen=True)
@@ -59,12 +60,12 @@ BITS = {
 
 # bounds: widths in um, other elements as factors of the textbook value
 WIDTH_BOUNDS_UM = (60.0, 400.0)
-ELEMENT_FACTOR = (0.4, 2.5)
-RETURN_FACTOR = (1.0, 2.0)
+ELEMENT_FACTOR  = (0.4, 2.5)
+RETURN_FACTOR   = (1.0, 2.0)
 
-DE_SEED = 7
-DE_POPULATION = 12
-DE_ITERATIONS = 120
+DE_SEED           = 7
+DE_POPULATION     = 12
+DE_ITERATIONS     = 80
 POLISH_ITERATIONS = 1500
 
 
