@@ -10,3 +10,85 @@ Each note records a failure met while the macro was designed, with its cause and
 name the run that made them and whether they come from the schematic, an extracted layout or the
 model.
 
+1. Switch width scaling
+=======================
+
+The first bit optimisation scaled one characterised switch linearly with width and under-predicted
+the loss of bit90 by 0.2 to 0.3 dB against the bits bench on the schematic. The kit's nfet_01v8 model
+has fixed body resistors, which add a term in the square of the width. The switch is now
+characterised at 100 and 300 um and fitted as Y = W (a + b W) (``benches/switch_char.sp``,
+``indigo_vane/bits_switch.py``).
+
+2. Switch model at zero drain-source voltage
+============================================
+
+A series switch sits at zero drain-source voltage, where the BSIM4 model picks drain and source from
+the sign of a numerical residue of about 1e-17 V. The two choices differ by about 25 fF per 100 um on
+and 3 to 9 fF per 100 um off, so two identical devices in parallel disagreed and an extra ``op``
+line moved bit90 by 0.3 degrees. The characterisation now measures both modes (1 uV on the drain or
+on the source). The optimiser holds the mean of the two modes inside 0.8 of every budget and bounds
+the worst combination with a lighter weight, and the transistor results land between the two. The
+bit phase rows keep less margin at the hot corners for this reason (bit45 reads 0.96 degrees
+against 1.0 at ff_hot on the schematic).
+
+3. Loss and match of bit180 at tt
+=================================
+
+bit180 misses two of its own budget rows at tt on the schematic (``signoff sim
+signoff/indigo_vane.toml bits --corner tt``): the set-state loss is 2.527 dB against 2.5 dB and the
+worst return loss is -19.02 dB against -20 dB. Its PI arms with Q = 10 inductors trade one against
+the other. The attempts made while the bit was designed gave:
+
+- switches of 90 um with 2 dB of return-loss margin gave 2.75 dB loss, -19.4 dB and 0.31 dB imbalance
+- an optimisation at tt alone reached -19.7 dB at 2.7 dB loss
+- switches of 150 um gave 2.1 dB loss at -18.7 dB
+- with lossless inductors the low-pass arm still reaches only about -23 dB at the band edge
+- a longer search (population 15, 250 iterations) returned the same point
+
+The locked rows of the macro hold with margin (RMS phase error 0.99 degrees and S11 -17.1 dB at tt),
+so both rows stay open in ``signoff/pending`` with these figures.
+
+4. Bits bench run time
+======================
+
+A single S-parameter analysis with 12 ports (both states of the three bits at once) ran for over
+10 minutes and was stopped. The bench now places the three bits in one circuit with 6 ports and
+runs the two states one after the other, which takes about 3 s.
+
+5. Gate resistors at the fast corners
+=====================================
+
+The gate resistors were first sized at 52 times the gate reactance at tt. res_high_po is lowest at
+ff_cold, where the ratio fell to 45, under the fifty times that the switches need to keep their
+gate loading small. The ratio at tt is now 58, which holds 50.7 at ff_cold and 54.1 at ff_hot
+(computed from the switch characterisation of each corner).
+
+6. Bias current against supply
+==============================
+
+The first beta multiplier moved its current by about 40 percent between 1.62 and 1.98 V, because
+the nfet drain voltages followed the supply. Cascodes M14 and M15 in ``bias_gen`` now hold the nfet
+drains near 0.2 V, and the current moves by about 5 percent.
+
+7. Wake-up at ss_cold
+=====================
+
+An early wake-up run at ss_cold gave 584 ns against the 500 ns limit. The sequencer raised amp_on
+265 ns after en as planned, but S21 then took about 320 ns to settle into 0.5 dB and 2 degrees,
+against 100 ns in the budget. The gain stage was revised afterwards (mute now opens the follower
+drain, and every bias time constant is 18 ns or less), and the bench on the revised stage gives
+334 ns at ss_cold (``signoff sim signoff/indigo_vane.toml wakeup --corner ss_cold``, schematic).
+
+8. Reset test of the sequencer
+==============================
+
+A reset that is already low at time zero gives behavioural flops no edge, so they stayed unknown in
+Icarus. The reset test now asserts reset just after time zero, as a chip reset would arrive.
+
+9. Warnings read as figures
+===========================
+
+signoff reads ``name = number`` lines from a post script's standard error as well, and a numpy
+warning that echoed a source line was taken as a figure. The wake-up script now turns floating-point
+warnings into failures.
+
