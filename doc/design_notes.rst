@@ -92,3 +92,61 @@ signoff reads ``name = number`` lines from a post script's standard error as wel
 warning that echoed a source line was taken as a figure. The wake-up script now turns floating-point
 warnings into failures.
 
+
+10. Gain stage headroom at the crossings
+========================================
+
+The beta multiplier holds gm near 1/R, so the stage current goes as 1/R^2 and the drop across RD
+as 1/R. At low poly and 1.62 V the drop and the overdrives rise about 1.22 times, and M1 or M2
+left saturation before the stage's own P1dB at three crossings of ``signoff/crossings.toml``. Three
+changes did not close them: a replica cascode reference so that the Vds of M1 tracks its Vdsat, the
+cascode at the current density of M1, and RD cut from about 300 to 180 ohm with the CS current
+raised from 2.9 to 4.1 mA (ss_hot went from 0.035 to 0.062 V). Active power was then 14.0 mW at tt,
+so the current could not grow further.
+
+A pfet source into the cascode drain was tried next. It loads the high-impedance node, and after Rf
+and RD were retuned the stage S11 at ss_hot stayed between -12.6 and -14.9 dB against -15 dB. The
+fix takes part of the M1 current into the cascode source instead. M9 (224/0.35 um) feeds node x
+from vdd, mirrored 1 to 28 from diode M8, whose current comes from M7 (half of M5) under cascode
+M10 at vcas. R17 and C7 keep the diode noise and the x swing off the M9 gate. M1 keeps its current
+and gm, while RD and M2 carry about two thirds of it. Without M10 the drain of M7 followed the
+supply, the bled fraction rose from 0.33 at ss_hot_plow to 0.39 at tt, and the macro's input P1dB
+at tt fell to -7.90 dBm. With M10 the fraction stays between 0.28 and 0.36 over the corners and
+crossings.
+
+The lower M2 current lowers the pole at x and raises the input resistance at ss_hot. M2 is now
+225 um wide, Rf 271 ohm, and C1 9.8 pF (the CS gate bias estimate becomes 19 ns). Rc grew from 5.5
+to 6.6 um long, which raises vcas and the Vds of M1 for ss_cold_plow. The table gives
+headroom_min_v before and after, from the schematic
+(``signoff sim signoff/crossings.toml headroom --corner CORNER`` and
+``signoff sim signoff/indigo_vane.toml headroom --corner CORNER``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Before (V)
+     - After (V)
+   * - ss_hot_plow
+     - -0.077
+     - 0.071
+   * - ff_hot_vlow
+     - -0.056
+     - 0.115
+   * - ss_cold_plow
+     - 0.036
+     - 0.070
+   * - ss_cold
+     - 0.058
+     - 0.089
+   * - ss_hot
+     - 0.062
+     - 0.147
+
+The stability, startup and states rows hold at the five corners. Stage S11 is -15.44 dB at ss_hot
+and -15.42 dB at ff_cold (-15.41 and -15.42 dB before), the least stage S21 is 2.82 dB at ff_hot
+(2.27 dB before), active power is 13.85 mW at tt and wake-up is 325 ns at ss_cold. Because M2 now
+carries only its share of the current, it cuts off at a lower signal current. The stage's own
+input P1dB moves from -11.6 to -12.3 dBm at tt, and the macro's from -6.87 to -7.70 dBm
+(``signoff sim signoff/indigo_vane.toml p1db --corner tt``). The noise figure at tt spans 11.27 to
+11.66 dB over the band (11.24 to 11.62 dB before). All figures come from the schematic.

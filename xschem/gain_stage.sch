@@ -15,32 +15,32 @@ C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=in}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=vss}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=vss}
 T {port shunt 2 kOhm, mu above 1.02 at 10 MHz} 40 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 360 0 0 0 {name=C1 model=cap_mim_m3_1 W=68 L=68 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 360 0 0 0 {name=C1 model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
 C {lab_pin.sym} 360 -30 0 0 {name=l4 lab=in}
 C {lab_pin.sym} 360 30 0 0 {name=l5 lab=g1}
-T {input coupling 9 pF} 400 40 0 0 0.2 0.2 {}
+T {input coupling 9.8 pF} 400 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 0 0 0 {name=M1 W=340 L=0.15 nf=68 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 -30 0 0 {name=l6 lab=x}
 C {lab_pin.sym} 700 0 0 0 {name=l7 lab=g1}
 C {lab_pin.sym} 740 30 0 0 {name=l8 lab=vss}
 C {lab_pin.sym} 740 0 0 0 {name=l9 lab=vss}
 T {CS, 42 times M5, 4.1 mA at tt} 760 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 0 0 0 {name=M2 W=340 L=0.15 nf=68 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 0 0 0 {name=M2 W=225 L=0.15 nf=68 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1100 -30 0 0 {name=l10 lab=d}
 C {lab_pin.sym} 1060 0 0 0 {name=l11 lab=vcas}
 C {lab_pin.sym} 1100 30 0 0 {name=l12 lab=x}
 C {lab_pin.sym} 1100 0 0 0 {name=l13 lab=vss}
-T {cascode, density of M1} 1120 40 0 0 0.2 0.2 {}
+T {cascode, CS current less the bleed, narrow for the x pole} 1120 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1440 0 0 0 {name=R2 W=5.73 L=1.9 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1440 -30 0 0 {name=l14 lab=vdd}
 C {lab_pin.sym} 1440 30 0 0 {name=l15 lab=d}
 C {lab_pin.sym} 1420 0 0 0 {name=l16 lab=vss}
 T {RD 180 ohm, poly like Rs so gain tracks gm R} 1480 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1800 0 0 0 {name=R3 W=5.73 L=3.25 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1800 0 0 0 {name=R3 W=5.73 L=3.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1800 -30 0 0 {name=l17 lab=d}
 C {lab_pin.sym} 1800 30 0 0 {name=l18 lab=nf}
 C {lab_pin.sym} 1780 0 0 0 {name=l19 lab=vss}
-T {Rf 257 ohm, sets S21 and the 50 ohm input} 1840 40 0 0 0.2 0.2 {}
+T {Rf 271 ohm, sets S21 and the 50 ohm input} 1840 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 260 0 0 {name=C2 model=cap_mim_m3_1 W=36 L=36 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 230 0 0 {name=l20 lab=nf}
 C {lab_pin.sym} 0 290 0 0 {name=l21 lab=g1}
@@ -87,12 +87,12 @@ C {lab_pin.sym} 700 520 0 0 {name=l45 lab=ib}
 C {lab_pin.sym} 740 550 0 0 {name=l46 lab=xr}
 C {lab_pin.sym} 740 520 0 0 {name=l47 lab=vss}
 T {replica of M2, so M5 sees the Vds of M1} 760 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1080 520 0 0 {name=R6 W=0.35 L=5.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1080 520 0 0 {name=R6 W=0.35 L=6.6 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1080 490 0 0 {name=l48 lab=ib}
 C {lab_pin.sym} 1080 550 0 0 {name=l49 lab=vb}
 C {lab_pin.sym} 1060 520 0 0 {name=l50 lab=vss}
-T {Rc, two in parallel for twice the bias branch current} 1120 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1440 520 0 0 {name=R15 W=0.35 L=5.5 model=res_high_po spiceprefix=X mult=1}
+T {Rc, two in parallel for twice the bias branch current, sets vcas and the Vds of M1} 1120 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1440 520 0 0 {name=R15 W=0.35 L=6.6 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1440 490 0 0 {name=l51 lab=ib}
 C {lab_pin.sym} 1440 550 0 0 {name=l52 lab=vb}
 C {lab_pin.sym} 1420 520 0 0 {name=l53 lab=vss}
@@ -104,7 +104,7 @@ C {sky130_fd_pr/res_high_po.sym} 0 780 0 0 {name=R7 W=0.69 L=0.5 model=res_high_
 C {lab_pin.sym} 0 750 0 0 {name=l56 lab=vb}
 C {lab_pin.sym} 0 810 0 0 {name=l57 lab=g1}
 C {lab_pin.sym} -20 780 0 0 {name=l58 lab=vss}
-T {CS gate bias, 18 ns with C1 and C2} 40 820 0 0 0.2 0.2 {}
+T {CS gate bias, 19 ns with C1 and C2} 40 820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 360 780 0 0 {name=R16 W=0.35 L=8 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 360 750 0 0 {name=l59 lab=ib}
 C {lab_pin.sym} 360 810 0 0 {name=l60 lab=vcas}
@@ -165,7 +165,7 @@ C {capa.sym} 360 1300 0 0 {name=Cw1 m=1 value=5f footprint=1206 device="ceramic 
 C {lab_pin.sym} 360 1270 0 0 {name=l97 lab=g1}
 C {lab_pin.sym} 360 1330 0 0 {name=l98 lab=vss}
 T {estimated wire load} 400 1340 0 0 0.2 0.2 {}
-C {capa.sym} 720 1300 0 0 {name=Cw2 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 720 1300 0 0 {name=Cw2 m=1 value=7f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 720 1270 0 0 {name=l99 lab=x}
 C {lab_pin.sym} 720 1330 0 0 {name=l100 lab=vss}
 T {estimated wire load} 760 1340 0 0 0.2 0.2 {}
@@ -217,4 +217,49 @@ C {capa.sym} 720 1820 0 0 {name=Cw12 m=1 value=4f footprint=1206 device="ceramic
 C {lab_pin.sym} 720 1790 0 0 {name=l123 lab=so}
 C {lab_pin.sym} 720 1850 0 0 {name=l124 lab=vss}
 T {estimated wire load} 760 1860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 1820 0 0 {name=M7 W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1100 1790 0 0 {name=l125 lab=pn}
+C {lab_pin.sym} 1060 1820 0 0 {name=l126 lab=vb}
+C {lab_pin.sym} 1100 1850 0 0 {name=l127 lab=vss}
+C {lab_pin.sym} 1100 1820 0 0 {name=l128 lab=vss}
+T {bleed reference, half of M5} 1120 1860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1440 1820 0 0 {name=M8 W=8 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1460 1850 0 0 {name=l129 lab=pb}
+C {lab_pin.sym} 1420 1820 0 0 {name=l130 lab=pb}
+C {lab_pin.sym} 1460 1790 0 0 {name=l131 lab=vdd}
+C {lab_pin.sym} 1460 1820 0 0 {name=l132 lab=vdd}
+T {bleed mirror diode, 1 to 28 with M9} 1480 1860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 1820 0 0 {name=M9 W=224 L=0.35 nf=28 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 1850 0 0 {name=l133 lab=x}
+C {lab_pin.sym} 1780 1820 0 0 {name=l134 lab=pg}
+C {lab_pin.sym} 1820 1790 0 0 {name=l135 lab=vdd}
+C {lab_pin.sym} 1820 1820 0 0 {name=l136 lab=vdd}
+T {bleed into x, 1.3 mA at tt, so RD carries less DC} 1840 1860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 2080 0 0 {name=R17 W=0.35 L=5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 2050 0 0 {name=l137 lab=pb}
+C {lab_pin.sym} 0 2110 0 0 {name=l138 lab=pg}
+C {lab_pin.sym} -20 2080 0 0 {name=l139 lab=vss}
+T {bleed gate filter, keeps diode noise off M9} 40 2120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 360 2080 0 0 {name=C7 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {lab_pin.sym} 360 2050 0 0 {name=l140 lab=pg}
+C {lab_pin.sym} 360 2110 0 0 {name=l141 lab=vdd}
+T {RF ground on bleed gate} 400 2120 0 0 0.2 0.2 {}
+C {capa.sym} 720 2080 0 0 {name=Cw15 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 720 2050 0 0 {name=l142 lab=pb}
+C {lab_pin.sym} 720 2110 0 0 {name=l143 lab=vss}
+T {estimated wire load} 760 2120 0 0 0.2 0.2 {}
+C {capa.sym} 1080 2080 0 0 {name=Cw16 m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1080 2050 0 0 {name=l144 lab=pg}
+C {lab_pin.sym} 1080 2110 0 0 {name=l145 lab=vss}
+T {estimated wire load} 1120 2120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 2080 0 0 {name=M10 W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1460 2050 0 0 {name=l146 lab=pb}
+C {lab_pin.sym} 1420 2080 0 0 {name=l147 lab=vcas}
+C {lab_pin.sym} 1460 2110 0 0 {name=l148 lab=pn}
+C {lab_pin.sym} 1460 2080 0 0 {name=l149 lab=vss}
+T {cascode, holds the M7 Vds near that of M5} 1480 2120 0 0 0.2 0.2 {}
+C {capa.sym} 1800 2080 0 0 {name=Cw17 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1800 2050 0 0 {name=l150 lab=pn}
+C {lab_pin.sym} 1800 2110 0 0 {name=l151 lab=vss}
+T {estimated wire load} 1840 2120 0 0 0.2 0.2 {}
 T {gain_stage  shunt-feedback cascode CS with follower output} 0 -300 0 0 0.3 0.3 {}
