@@ -19,7 +19,7 @@ at_args       = $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 SIM           = signoff sim $(CONFIG)
 
 .PHONY: all netlist rtl states bits order wakeup power powerdown noise p1db \
-        stability startup mismatch headroom optimize-bits test signoff clean
+        stability startup mismatch headroom mute optimize-bits test signoff clean
 
 all: netlist rtl
 
@@ -50,7 +50,7 @@ build/rtl/wake_seq.vvp: rtl/wake_seq.sv
 # ----------------------------------------------------------------------------
 # Benches
 # ----------------------------------------------------------------------------
-states bits wakeup power powerdown noise p1db stability startup mismatch headroom: netlist rtl
+states bits wakeup power powerdown noise p1db stability startup mismatch headroom mute: netlist rtl
 	$(SIM) $@ --corner $(call corner_name,$(CORNER)) $(at_args)
 
 # ----------------------------------------------------------------------------

@@ -76,8 +76,11 @@ drains near 0.2 V, and the current moves by about 5 percent.
 An early wake-up run at ss_cold gave 584 ns against the 500 ns limit. The sequencer raised amp_on
 265 ns after en as planned, but S21 then took about 320 ns to settle into 0.5 dB and 2 degrees,
 against 100 ns in the budget. The gain stage was revised afterwards (mute now opens the follower
-drain, and every bias time constant is 18 ns or less), and the bench on the revised stage gives
-334 ns at ss_cold (``signoff sim signoff/indigo_vane.toml wakeup --corner ss_cold``, schematic).
+drain, and each bias RC was sized to about 19 ns or less), and the bench on the revised stage gives
+325 ns at ss_cold (``signoff sim signoff/indigo_vane.toml wakeup --corner ss_cold``, schematic).
+Note that the CS gate bias seen as a whole, with current injected into ib, settles with an
+equivalent time constant of about 58 ns at tt and 75 ns at ss_cold. The wake-up row holds, but the
+20 ns of the plan is not met, and the item stays on the open list.
 
 8. Reset test of the sequencer
 ==============================

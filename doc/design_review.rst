@@ -36,48 +36,52 @@ The table lists each failing case with its severity, its fix and its cover.
      - Blocks powerdown_current
      - The clock enters through sky130_fd_sc_hd__dlclkp gated by en, and every flop is in reset
        while en is low. Budget: analog 5 uA, sequencer 2 uA.
-     - powerdown bench at ff_hot. It holds the analog macro alone until the sequencer's gate-level
-       netlist exists (listed open).
+     - powerdown_current on the powerdown bench at ff_hot. The bench holds the analog macro alone
+       until the sequencer's gate-level netlist exists, which is listed open.
    * - DR-2
      - Gain stage at 1.62 V, ss_cold, with Rf carrying DC and the follower gate on the cascode
        drain: 0.13 V across RD, stage gain near 1.5 and chain S21 near -12 dB.
      - Blocks s21, function_corners
      - Rf in series with a MIM capacitor, CS gate biased from ib, follower gate MIM-coupled and
        biased near the top rail.
-     - headroom bench and its project row; states and p1db benches at ss_cold and ss_hot.
+     - stage_headroom (headroom bench, every corner); s21 and function_corners (states bench);
+       input_p1db (p1db bench).
    * - DR-3
      - Interfaces between stages: state-dependent reflections give 0.4 dB and 2.6 degrees of
        ripple, which with the bit errors reaches 1.6 to 2.0 dB and 5.3 degrees RMS.
      - Blocks amplitude_variation, rms_phase_error
      - Interface ripple has its own budget, bit ports -20 dB at tt and -16 dB worst, gain stage
        S11 -20 dB at tt, bit imbalance 0.3 dB.
-     - bits bench project rows (return loss, imbalance, phase error); states bench.
+     - bits_return, bits_return_typical, bits_imbalance, bit45_phase, bit180_phase, bit90_phase
+       (bits bench); amplitude_variation and rms_phase_error (states bench). The cascade with the
+       gain stage comes with the model.
    * - DR-4
      - Start-up row: a dead start-up and one that never lets go both pass a one-sided ratio
        against the deck's own operating point.
      - Blocks bias_startup
      - Two-sided row, reference from a .op with a nodeset on the live state, run voided under half
        the hand current, an en drop of 40 ns mid-start.
-     - startup bench; the planted fault no_startup must fail bias_startup.
+     - bias_startup (startup bench, every corner); the fault no_startup fails bias_startup.
    * - DR-5
      - Wake-up with word 7 only: a reversed phase vector or swapped d45 and d90 pass, while word 1
        would give 180 degrees.
      - Functional error
      - The bench steps to words 1 and 2 while ready; each settled step must be within 22.5
        degrees of its ideal.
-     - wakeup bench, project row on the mapping error.
+     - wakeup_mapping (wakeup bench, every corner).
    * - DR-6
      - Word change while ready (011 to 100) with 0.2 ns of skew across a clock edge visits 111 or
        000 for a cycle.
      - Functional glitch
      - Two sampling flops, and the applied word changes only when two successive samples agree.
-     - seq testbench case with the word changing on a clock edge with skew.
+     - logic_bench (seq testbench, skewed 011 to 100 steps across a clock edge in both
+       directions); the fault no_word_agreement fails logic_bench.
    * - DR-7
      - Input P1dB at ss_cold: the follower current falls to 1.6 to 2.1 mA and the stretch goal is
        missed by up to 0.8 dB.
      - Margin on a stretch row
      - The follower carries at least 2.8 mA at every corner (about 4 mA at tt), CS 2.5 mA.
-     - p1db bench at every corner.
+     - input_p1db (p1db bench, every corner). The stretch goal is still missed and listed open.
    * - DR-8
      - MIM spread with fixed inductors: the textbook 180-degree bit reads 183.5 degrees, 0.63 dB
        imbalance and -14.5 dB return loss at the cap-high corner, worse with a small low-pass
@@ -85,30 +89,31 @@ The table lists each failing case with its severity, its fix and its cover.
      - Margin, bit budgets
      - Bits co-optimised over cap high and low and the on-resistance extremes; low-pass return
        inductor at least 40 nH in bit180 and 20 nH in bit45 and bit90.
-     - bits and states benches at ss and ff corners.
+     - the bits rows and the states rows at every corner.
    * - DR-9
      - Gain stage mu at 10 MHz with 5 pF series coupling is about 1.0005.
      - Margin
      - Shunt res_high_po at the ports, mu printed to five decimals, 1.2 allocated from 1 to
        10 GHz only.
-     - stability bench at every corner.
+     - stage_mu_10mhz and amp_stability (stability bench, every corner).
    * - DR-10
      - Gate resistors at ten times the gate reactance cost about 0.28 dB a bit.
      - Margin
      - Gate resistors at least fifty times the gate reactance.
-     - bits bench loss; wakeup bench.
+     - the bit loss rows (bits bench); wakeup.
    * - DR-11
      - S21 at ss_hot: switch on-resistance rises about 1.8 times and the stage gain falls with
        RD not in poly, leaving the chain near -8.9 dB.
      - Puts s21 at risk
      - RD and Rf in res_high_po, bit losses allocated at the worst corner, bit90 optimised into
        the stage's simulated input impedance.
-     - states bench s21 at ss_hot; bits bench at every corner.
+     - s21 (states bench, every corner); stage_s21 (stability bench).
    * - R2-1
      - Headroom at a crossing of slow transistors with low poly: bias current goes as 1/R^2, so
        at ss, 1.62 V, 105 C with poly 10 percent low the RD drop rises by 1.22 and the cascode
        can leave saturation while all five corners pass.
      - Can break every gain-stage row
-     - The crossings are run as corners of their own configuration, with the 50 mV rule as a
-       row.
-     - headroom row of ``signoff/crossings.toml``.
+     - A pfet bleeds part of the CS current past RD and the cascode, so the RD drop no longer
+       takes the stage out of saturation. The crossings are corners of their own configuration.
+     - crossing_headroom and crossing_stability of ``signoff/crossings.toml`` at ss_hot_plow,
+       ff_hot_vlow and ss_cold_plow.

@@ -28,7 +28,40 @@ phase.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one `signoff run signoff/indigo_vane.toml` (and
+`signoff run signoff/crossings.toml` for the crossing rows) on the schematic netlists, at the five
+corners of the specification: tt (1.80 V, 27 C), ss_cold and ss_hot (1.62 V, -40 and 105 C, high
+passives) and ff_cold and ff_hot (1.98 V, -40 and 105 C, low passives). The bit cores are not drawn
+yet, so no figure comes from an extracted layout, and the Python model is not built yet. The worst
+value is given with the corner where it occurs.
+
+| Figure                                         | Limit          | Worst      | Corner   | Status            |
+|------------------------------------------------|----------------|------------|----------|-------------------|
+| Peak phase error, 8 states, band, typical      | at most 22.5   | 1.52 deg   | tt       | met               |
+| Peak phase error, 8 states, band, every corner | at most 22.5   | 3.85 deg   | ss_hot   | met               |
+| RMS phase error, 8 states, band                | at most 5      | 2.34 deg   | ss_hot   | met (schematic)   |
+| Amplitude variation across states              | at most 1.5    | 0.51 dB    | ss_hot   | met               |
+| S11, every state                               | at most -9.5   | -13.0 dB   | ss_hot   | met (schematic)   |
+| S22, every state                               | at most -9.5   | -14.3 dB   | ff_cold  | met (schematic)   |
+| S21, every state                               | at least -9    | -3.37 dB   | ff_hot   | met               |
+| Wake-up, enable to 0.5 dB and 2 degrees        | at most 500    | 330 ns     | ss_hot   | met               |
+| Power-down current (analog macro alone)        | at most 10     | 0.041 uA   | ff_hot   | met, sequencer open |
+| Active power                                   | at most 15     | 13.85 mW   | tt       | met               |
+| Input P1dB (stretch)                           | at least -5    | -9.00 dBm  | ss_cold  | missed (-7.70 at tt) |
+| Noise figure by .noise (stretch)               | at most 14     | 11.66 dB   | tt       | met               |
+| bit180 mismatch, sigma of 30 samples           | at most 1      | 0.014 deg  | tt       | met               |
+| Gain stage mu, 10 MHz to 20 GHz                | at least 1     | 1.0431     | ss_hot   | met               |
+| Bias start-up ratio                            | 0.95 to 1.05   | 0.99998    | ff_hot   | met               |
+| Sequencer testbench failures, reset unknowns   | 0              | 0, 0       |          | met               |
+| Model against transistors, sequencer flow      |                |            |          | not built yet     |
+| Gain stage headroom over saturation            | at least 0.05  | 0.089 V    | ss_cold  | met               |
+| Gain stage headroom at the three crossings     | at least 0.05  | 0.070 V    | ss_cold_plow | met           |
+| Mute attenuation                               | at least 20    | 20.7 dB    | ss_hot   | met               |
+| bit180 loss, set state, typical budget         | at most 2.5    | 2.53 dB    | tt       | open              |
+| Bit return loss, typical budget                | at most -20    | -19.02 dB  | tt       | open              |
+
+The last group are the project's own rows from the plan's budgets. `signoff/pending` lists every
+open item with its reason, and `doc/design_notes.rst` records the design failures met on the way.
 
 ## Setting up
 
