@@ -75,12 +75,13 @@ drains near 0.2 V, and the current moves by about 5 percent.
 
 An early wake-up run at ss_cold gave 584 ns against the 500 ns limit. The sequencer raised amp_on
 265 ns after en as planned, but S21 then took about 320 ns to settle into 0.5 dB and 2 degrees,
-against 100 ns in the budget. The gain stage was revised afterwards (mute now opens the follower
+against 100 ns in the wake-up budget. The gain stage was revised afterwards (mute now opens the follower
 drain, and each bias RC was sized to about 19 ns or less), and the bench on the revised stage gives
 325 ns at ss_cold (``signoff sim signoff/indigo_vane.toml wakeup --corner ss_cold``, schematic).
 Note that the CS gate bias seen as a whole, with current injected into ib, settles with an
 equivalent time constant of about 58 ns at tt and 75 ns at ss_cold. The wake-up row holds, but the
-20 ns of the plan is not met, and the item stays on the open list.
+20 ns that each bias RC is held to is not met by the branch as a whole, and the item stays on the
+open list.
 
 8. Reset test of the sequencer
 ==============================
@@ -153,3 +154,48 @@ carries only its share of the current, it cuts off at a lower signal current. Th
 input P1dB moves from -11.6 to -12.3 dBm at tt, and the macro's from -6.87 to -7.70 dBm
 (``signoff sim signoff/indigo_vane.toml p1db --corner tt``). The noise figure at tt spans 11.27 to
 11.66 dB over the band (11.24 to 11.62 dB before). All figures come from the schematic.
+
+11. Crossings of the corner ranges
+==================================
+
+The states, bits and startup benches were run once outside CI at the three crossings of
+``signoff/crossings.toml`` (``signoff sim signoff/crossings.toml BENCH --corner CORNER``, schematic).
+Every row of the macro holds there. One bit budget is missed by a small amount: bit45's step error
+is 1.02 degrees at ff_hot_vlow against its 1.0 degree budget, and it stays on the open list. The
+table gives the main figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_hot_plow
+     - ff_hot_vlow
+     - ss_cold_plow
+   * - RMS phase error (deg)
+     - 1.08
+     - 1.93
+     - 0.89
+   * - Amplitude variation (dB)
+     - 0.60
+     - 0.54
+     - 0.39
+   * - Worst S11 / S22 (dB)
+     - -13.5 / -16.2
+     - -15.2 / -17.1
+     - -13.3 / -14.0
+   * - Least S21 (dB)
+     - -3.07
+     - -4.63
+     - -1.04
+   * - Worst bit return loss (dB)
+     - -16.9
+     - -18.1
+     - -18.0
+   * - Worst bit step error, 45 / 180 / 90 (deg)
+     - 0.73 / 1.67 / 0.51
+     - 1.02 / 1.75 / 1.03
+     - 0.31 / 1.69 / 0.54
+   * - Start-up ratio, settling (ns)
+     - 0.99998, 75
+     - 0.99999, 52
+     - 1.00000, 47

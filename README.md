@@ -60,7 +60,7 @@ value is given with the corner where it occurs.
 | bit180 loss, set state, typical budget         | at most 2.5    | 2.53 dB    | tt       | open              |
 | Bit return loss, typical budget                | at most -20    | -19.02 dB  | tt       | open              |
 
-The last group are the project's own rows from the plan's budgets. `signoff/pending` lists every
+The last group are the project's own rows, taken from the design budgets of the blocks. `signoff/pending` lists every
 open item with its reason, and `doc/design_notes.rst` records the design failures met on the way.
 
 ## Setting up
