@@ -199,3 +199,14 @@ table gives the main figures.
      - 0.99998, 75
      - 0.99999, 52
      - 1.00000, 47
+
+12. Input P1dB stretch goal
+===========================
+
+The macro's input P1dB misses the -5 dBm stretch goal at four of five corners (-7.70 dBm at tt,
+-9.00 dBm at ss_cold, -4.11 dBm at ff_hot, from ``signoff run signoff/indigo_vane.toml`` on the
+schematic). The gain stage's own P1dB is about -12.3 dBm at tt, and the bits lose about 5 dB ahead
+of it, so the stage sets the figure. The bleed of section 10 moved it 0.8 dB lower, because the
+cascode now carries only part of the CS current. No attempt has been made on this goal beyond the
+follower current of at least 2.8 mA at every corner. It stays on the open list, and since it is a
+stretch goal it gates nothing.
