@@ -13,15 +13,31 @@ CORNER       ?= tt
 VDD          ?=
 TEMP         ?=
 
+# make exports command-line variables to every recipe, and iverilog takes TEMP
+# as its temporary folder, so keep the bench settings out of the environment
+unexport CORNER VDD TEMP
+
 # corner names: tt ss ff pick the cold corner, full names pass through
 corner_name   = $(if $(filter ss ff,$(1)),$(1)_cold,$(1))
 at_args       = $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 SIM           = signoff sim $(CONFIG)
 
-.PHONY: all netlist rtl states bits order wakeup power powerdown noise p1db \
-        stability startup mismatch headroom mute optimize-bits test signoff clean
+.PHONY: all help netlist rtl states bits order wakeup power powerdown noise p1db \
+        stability startup mismatch headroom mute optimize-bits datasheet test signoff clean
 
 all: netlist rtl
+
+help:
+	@echo "make all                                  netlists and the sequencer build"
+	@echo "make states CORNER=ss VDD=1.62 TEMP=-40   eight phase words over the band"
+	@echo "make bits CORNER=ff                       each bit alone, both states, 50 ohm"
+	@echo "make wakeup CORNER=tt                     tone through the enable release"
+	@echo "make BENCH CORNER=...                     power powerdown noise p1db stability"
+	@echo "                                          startup mismatch headroom mute"
+	@echo "make optimize-bits                        bit co-optimisation over the switch corners"
+	@echo "make test                                 measurement tests and sequencer bench"
+	@echo "make signoff                              signoff run of the macro"
+	@echo "CORNER is tt, ss, ff (cold) or a full corner name; VDD and TEMP override it."
 
 # ----------------------------------------------------------------------------
 # Netlists
@@ -50,8 +66,18 @@ build/rtl/wake_seq.vvp: rtl/wake_seq.sv
 # ----------------------------------------------------------------------------
 # Benches
 # ----------------------------------------------------------------------------
-states bits wakeup power powerdown noise p1db stability startup mismatch headroom mute: netlist rtl
+states bits power powerdown noise p1db stability startup mismatch headroom mute: netlist
 	$(SIM) $@ --corner $(call corner_name,$(CORNER)) $(at_args)
+
+wakeup: netlist rtl
+	$(SIM) $@ --corner $(call corner_name,$(CORNER)) $(at_args)
+
+# ----------------------------------------------------------------------------
+# Parts not built yet
+# ----------------------------------------------------------------------------
+order datasheet:
+	@echo "make $@: not built yet (signoff/pending lists it)" >&2
+	@exit 2
 
 # ----------------------------------------------------------------------------
 # Bit co-optimisation over the switch corners
