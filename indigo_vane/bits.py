@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 from .phase import wrap_error
-from .sdata import MeasurementError, db, print_figure, read_wrdata, run_folder
+from .sdata import MeasurementError, db, print_figure, read_wrdata, run_folder, worst_of
 
 POINTS    = 21
 BAND_HZ   = (2.3e9, 2.5e9)
@@ -16,18 +16,21 @@ CENTRE_HZ = 2.4e9
 BITS = ((45, 1), (180, 3), (90, 5))
 STATES = (0, 1)
 
+# DC level of the input and the output port, above or below ground
+SIGNS = ("pos_pos", "pos_neg", "neg_pos", "neg_neg")
+
 
 def port_names(first):
     second = first + 1
     return [f"s_{first}_{first}", f"s_{second}_{first}", f"s_{first}_{second}", f"s_{second}_{second}"]
 
 
-def read_bit(folder, step, first_port):
+def read_bit(folder, step, first_port, sign):
     """Frequency and the 2x2 S-matrices of the reference and set states of one bit."""
     frequency, matrices = None, []
     names = port_names(first_port)
     for state in STATES:
-        path = folder / f"bit{step}_state{state}.txt"
+        path = folder / f"bit{step}_state{state}_{sign}.txt"
         points, vectors = read_wrdata(path, names)
         if len(points) != POINTS or not np.isclose(points[0], BAND_HZ[0]) or not np.isclose(points[-1], BAND_HZ[1]):
             raise MeasurementError(f"{path}: expected {POINTS} points from 2.3 to 2.5 GHz")
@@ -60,10 +63,10 @@ def bit_figures(frequency, reference, setting, step):
     }
 
 
-def all_figures(folder):
+def sign_figures(folder, sign):
     figures = {}
     for step, first_port in BITS:
-        values = bit_figures(*read_bit(folder, step, first_port), step)
+        values = bit_figures(*read_bit(folder, step, first_port, sign), step)
         figures[f"loss{step}_ref_db"] = values["loss_ref_db"]
         figures[f"loss{step}_set_db"] = values["loss_set_db"]
         figures[f"rl{step}_db"] = values["rl_db"]
@@ -72,6 +75,11 @@ def all_figures(folder):
     figures["rl_max_db"] = max(figures[f"rl{step}_db"] for step, _ in BITS)
     figures["imbalance_db"] = max(figures[f"imbalance{step}_db"] for step, _ in BITS)
     return figures
+
+
+def all_figures(folder):
+    """Every figure at the worst pairing of the port signs."""
+    return worst_of(sign_figures(folder, sign) for sign in SIGNS)
 
 
 def main():

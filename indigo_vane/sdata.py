@@ -65,6 +65,18 @@ def read_sparameters(path):
     return frequency, matrix
 
 
+def worst_of(figure_sets, least=()):
+    """Worst value of each figure over several runs: the least for names in least, else the greatest."""
+    figure_sets = list(figure_sets)
+    if not figure_sets:
+        raise MeasurementError("no runs to take the worst of")
+    names = list(figure_sets[0])
+    if any(list(figures) != names for figures in figure_sets):
+        raise MeasurementError("the runs give different figures")
+    pick = {name: (min if name in least else max) for name in names}
+    return {name: pick[name](figures[name] for figures in figure_sets) for name in names}
+
+
 def db(values):
     return 20 * np.log10(np.abs(values))
 

@@ -25,15 +25,17 @@ def constant(value):
     return np.full(len(FREQUENCY), value, dtype=complex)
 
 
-def write_bench(folder, lag=None, reflection=None):
+def write_bench(folder, lag=None, reflection=None, signs=bits.SIGNS):
     """Every bit ideal unless given: its step of lag, 0.1 reflection, 0.9 transmission."""
     lag = lag or {}
     reflection = reflection or {}
-    for step, first_port in bits.BITS:
-        shift = lag.get(step, np.full(len(FREQUENCY), float(step)))
-        gamma = reflection.get(step, (constant(0.1), constant(0.1)))
-        write_state(folder / f"bit{step}_state0.txt", first_port, gamma[0], constant(0.9), gamma[1])
-        write_state(folder / f"bit{step}_state1.txt", first_port, gamma[0], 0.9 * np.exp(-1j * np.radians(shift)), gamma[1])
+    for sign in signs:
+        for step, first_port in bits.BITS:
+            shift = lag.get(step, np.full(len(FREQUENCY), float(step)))
+            gamma = reflection.get(step, (constant(0.1), constant(0.1)))
+            write_state(folder / f"bit{step}_state0_{sign}.txt", first_port, gamma[0], constant(0.9), gamma[1])
+            write_state(folder / f"bit{step}_state1_{sign}.txt", first_port, gamma[0],
+                        0.9 * np.exp(-1j * np.radians(shift)), gamma[1])
 
 
 # ----------------------------------------------------------------------------
@@ -82,19 +84,35 @@ def test_worst_point_of_band(tmp_path, ramp):
     assert bits.all_figures(tmp_path)["phase_err45_deg"] == pytest.approx(1.5, abs=1e-9)
 
 
+@pytest.mark.parametrize("signs", [("pos_neg", "neg_pos"), ("neg_pos", "pos_neg")])
+def test_worse_source_sign(tmp_path, signs):
+    write_bench(tmp_path)
+    write_bench(tmp_path, lag={90: np.full(21, 92.5)}, signs=signs[:1])
+    write_bench(tmp_path, lag={90: np.full(21, 89.0)}, reflection={45: (constant(0.3), constant(0.1))}, signs=signs[1:])
+    figures = bits.all_figures(tmp_path)
+    assert figures["phase_err90_deg"] == pytest.approx(2.5, abs=1e-9)
+    assert figures["rl45_db"] == pytest.approx(20 * np.log10(0.3))
+
+
 # ----------------------------------------------------------------------------
 # Inputs that must fail
 # ----------------------------------------------------------------------------
 def test_missing_state(tmp_path):
     write_bench(tmp_path)
-    (tmp_path / "bit180_state1.txt").unlink()
+    (tmp_path / "bit180_state1_pos_pos.txt").unlink()
+    with pytest.raises(MeasurementError):
+        bits.all_figures(tmp_path)
+
+
+def test_missing_sign(tmp_path):
+    write_bench(tmp_path, signs=bits.SIGNS[:3])
     with pytest.raises(MeasurementError):
         bits.all_figures(tmp_path)
 
 
 def test_garbled_value(tmp_path):
     write_bench(tmp_path)
-    path = tmp_path / "bit90_state0.txt"
+    path = tmp_path / "bit90_state0_neg_neg.txt"
     path.write_text(path.read_text().replace("e+09", "e+0x", 1))
     with pytest.raises(MeasurementError):
         bits.all_figures(tmp_path)
@@ -102,7 +120,7 @@ def test_garbled_value(tmp_path):
 
 def test_short_sweep(tmp_path):
     write_bench(tmp_path)
-    path = tmp_path / "bit45_state0.txt"
+    path = tmp_path / "bit45_state0_neg_pos.txt"
     path.write_text("\n".join(path.read_text().splitlines()[:-1]) + "\n")
     with pytest.raises(MeasurementError):
         bits.all_figures(tmp_path)

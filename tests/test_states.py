@@ -87,10 +87,12 @@ def test_match_takes_worst_state(worst):
 # ----------------------------------------------------------------------------
 # Files
 # ----------------------------------------------------------------------------
-def write_states(folder, s21, missing=None):
-    for state in range(8):
-        if state != missing:
-            write_sparameters(folder / f"state{state}.txt", FREQUENCY, np.full(21, 0.1), s21[state], s21[state], np.full(21, 0.05))
+def write_states(folder, s21, missing=None, signs=states.SIGNS, s11=0.1):
+    for sign in signs:
+        for state in range(8):
+            if state != missing:
+                write_sparameters(folder / f"state{state}_{sign}.txt", FREQUENCY, np.full(21, s11), s21[state],
+                                  s21[state], np.full(21, 0.05))
 
 
 def test_main_prints_figures(tmp_path, monkeypatch, capsys):
@@ -102,6 +104,27 @@ def test_main_prints_figures(tmp_path, monkeypatch, capsys):
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["peak_phase_err_deg"]) == pytest.approx(3.0, abs=1e-4)
     assert float(printed["s21_min_db"]) == pytest.approx(-3.0, abs=1e-4)
+
+
+@pytest.mark.parametrize("signs", [("pos", "neg"), ("neg", "pos")])
+def test_worse_source_sign(tmp_path, monkeypatch, capsys, signs):
+    error = np.zeros((8, 21))
+    error[2] = 6.0
+    write_states(tmp_path, ideal_states(error_deg=error), signs=signs[:1])
+    write_states(tmp_path, ideal_states(gain_db=-5.0), signs=signs[1:], s11=0.4)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert states.main() == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["rms_phase_err_deg"]) == pytest.approx(6.0 / np.sqrt(8), abs=1e-4)
+    assert float(printed[f"rms_phase_err_{signs[1]}_deg"]) == pytest.approx(0.0, abs=1e-4)
+    assert float(printed["s21_min_db"]) == pytest.approx(-5.0, abs=1e-4)
+    assert float(printed["s11_max_db"]) == pytest.approx(20 * np.log10(0.4), abs=1e-4)
+
+
+def test_missing_sign_fails(tmp_path, monkeypatch):
+    write_states(tmp_path, ideal_states(), signs=("neg",))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert states.main() == 1
 
 
 def test_missing_state_fails(tmp_path, monkeypatch):
@@ -127,7 +150,8 @@ def test_ngspice_file_reads(cases):
 
 
 def test_short_sweep_fails(tmp_path, monkeypatch):
-    for state in range(8):
-        write_sparameters(tmp_path / f"state{state}.txt", FREQUENCY[:20], *(np.full(20, 0.1 + 0j),) * 4)
+    for sign in states.SIGNS:
+        for state in range(8):
+            write_sparameters(tmp_path / f"state{state}_{sign}.txt", FREQUENCY[:20], *(np.full(20, 0.1 + 0j),) * 4)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert states.main() == 1
