@@ -19,9 +19,11 @@ PORTS = [RFI, RFO]
 INNER = [HP_A, HP_B, LP_A, LP_B, GH, GL]
 ARMS  = [HP_A, HP_B, LP_A, LP_B]
 
-# switch model modes (hp in, hp out, lp in, lp out): the mean of both, then each switch alone in mode f
+# switch model modes (hp in, hp out, lp in, lp out): the mean of both, then the
+# four pairings of the port DC signs, which set the input switches of both arms by
+# the input's sign and the output switches by the output's
 MEAN_MODES = [(None,) * 4]
-SPREAD_MODES = MEAN_MODES + [tuple("f" if index == switch else None for index in range(4)) for switch in range(4)]
+PAIRING_MODES = [(first, second, first, second) for first in "fr" for second in "fr"]
 
 # estimated wire loads, F
 WIRE_COMMON = 10e-15
@@ -185,45 +187,28 @@ def wrap(degrees):
     return np.where(wrapped == -180.0, 180.0, wrapped)
 
 
-def _spread(values):
-    """Mean and the bound of the deviation over switch modes, from the mean and one switch at a time.
+def bit_figures(design, corner, nominal, step_deg, z_load=Z0):
+    """Figures over the band at one corner: with the mean switch, and the worst pairing of switch modes.
 
-    A switch in mode f or r departs from the mean by equal and opposite small steps, so the worst
-    combination moves by the sum of the single steps.
+    Both states of a pairing share its modes, as both see the same DC levels at the ports.
     """
-    return values[0], np.sum(np.abs(values[1:] - values[0]), axis=0)
-
-
-def bit_figures(design, corner, nominal, step_deg, z_load=Z0, modes=SPREAD_MODES):
-    """Figures over the band at one corner: with the mean switch, and the worst over switch modes.
-
-    The worst takes the modes of each state apart, since each state has its own operating point.
-    """
+    modes = MEAN_MODES + PAIRING_MODES
     t_hp, in_hp, out_hp = terminated(port_admittance(design, corner, nominal, True, modes), z_load)
     t_lp, in_lp, out_lp = terminated(port_admittance(design, corner, nominal, False, modes), z_load)
 
-    lead, lead_spread = _spread(np.unwrap(np.degrees(np.angle(t_hp)), period=360.0, axis=0))
-    lag, lag_spread = _spread(np.unwrap(-np.degrees(np.angle(t_lp)), period=360.0, axis=0))
+    lead = np.unwrap(np.degrees(np.angle(t_hp)), period=360.0, axis=-1)
+    lag = np.unwrap(-np.degrees(np.angle(t_lp)), period=360.0, axis=-1)
     error = np.abs(wrap(lead + lag - step_deg))
-
-    gain_hp, spread_hp = _spread(20 * np.log10(np.abs(t_hp)))
-    gain_lp, spread_lp = _spread(20 * np.log10(np.abs(t_lp)))
-    imbalance = np.abs(gain_lp - gain_hp)
-
-    reflections = [_spread(np.abs(values)) for values in (in_hp, in_lp, out_hp, out_lp)]
+    gain_hp, gain_lp = 20 * np.log10(np.abs(t_hp)), 20 * np.log10(np.abs(t_lp))
+    reflection = np.max(np.abs(np.stack([in_hp, in_lp, out_hp, out_lp])), axis=(0, 2))
     index = centre_index(corner.frequency)
-    mean = {
-        "loss_hp_db": float(-gain_hp[index]),
-        "loss_lp_db": float(-gain_lp[index]),
-        "rl_db": float(20 * np.log10(max(np.max(value) for value, _ in reflections))),
-        "imbalance_db": float(np.max(imbalance)),
-        "phase_err_deg": float(np.max(error)),
-    }
-    worst = {
-        "loss_hp_db": float(-gain_hp[index] + spread_hp[index]),
-        "loss_lp_db": float(-gain_lp[index] + spread_lp[index]),
-        "rl_db": float(20 * np.log10(max(np.max(value + spread) for value, spread in reflections))),
-        "imbalance_db": float(np.max(imbalance + spread_hp + spread_lp)),
-        "phase_err_deg": float(np.max(error + lead_spread + lag_spread)),
-    }
-    return mean, worst
+
+    figures = [{
+        "loss_hp_db": float(-gain_hp[each, index]),
+        "loss_lp_db": float(-gain_lp[each, index]),
+        "rl_db": float(20 * np.log10(reflection[each])),
+        "imbalance_db": float(np.max(np.abs(gain_lp[each] - gain_hp[each]))),
+        "phase_err_deg": float(np.max(error[each])),
+    } for each in range(len(modes))]
+    worst = {name: max(pairing[name] for pairing in figures[1:]) for name in figures[0]}
+    return figures[0], worst

@@ -27,14 +27,11 @@ RL_TYPICAL_DB = -20.0
 RL_WORST_DB   = -16.0
 IMBALANCE_DB  = 0.3
 
-# The mean switch must sit inside every budget with room to spare. The worst
-# over switch modes is a numerical spread of the transistor model, not of the
-# circuit, so it is only kept inside the budgets where that comes cheap.
-MEAN_MARGIN       = 0.8
-MEAN_RL_MARGIN_DB = 2.0
-MEAN_WEIGHT       = 100.0
-WORST_MARGIN      = 1.0
-WORST_WEIGHT      = 30.0
+# Every pairing of switch modes must sit inside every budget with room to
+# spare, because a real source's DC level picks one of them.
+MARGIN       = 0.8
+RL_MARGIN_DB = 2.0
+WEIGHT       = 100.0
 
 # gate resistor against gate reactance at 2.4 GHz at tt, so that res_high_po
 # still holds fifty times at ff_cold, where it is lowest
@@ -146,9 +143,8 @@ def cost(design, bit, corners, z_load):
     typical = mean[TYPICAL]
     loss_typical = 0.5 * (typical["loss_hp_db"] + typical["loss_lp_db"])
     loss_all = np.mean([0.5 * (values["loss_hp_db"] + values["loss_lp_db"]) for values in mean.values()])
-    mean_penalty = penalties(bit, mean, MEAN_MARGIN, (bit.rl_margin_db, MEAN_RL_MARGIN_DB))
-    worst_penalty = penalties(bit, worst, WORST_MARGIN, (0.0, 0.0))
-    return loss_typical + 0.25 * loss_all + MEAN_WEIGHT * mean_penalty + WORST_WEIGHT * worst_penalty
+    penalty = penalties(bit, worst, MARGIN, (bit.rl_margin_db, RL_MARGIN_DB))
+    return loss_typical + 0.25 * loss_all + WEIGHT * penalty
 
 
 # ----------------------------------------------------------------------------
@@ -206,7 +202,7 @@ def describe(name, design, bit, corners, z_load):
     for label, value in (("l_hp", design.l_hp), ("l_lp", design.l_lp), ("l_ret", design.l_ret)):
         print(f"  {label:10}  {value * 1e9:7.2f} nH  ind_q10")
     mean, worst = evaluate(design, bit, corners, z_load)
-    print(f"  {'corner':8} {'loss hp':>8} {'loss lp':>8} {'rl':>8} {'imbal':>7} {'phase':>7}   worst over switch modes")
+    print(f"  {'corner':8} {'loss hp':>8} {'loss lp':>8} {'rl':>8} {'imbal':>7} {'phase':>7}   worst pairing of switch modes")
     for corner in mean:
         line = f"  {corner:8}"
         for values in (mean[corner], worst[corner]):

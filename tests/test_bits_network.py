@@ -82,23 +82,26 @@ def test_series_resistor_transfer():
 # ----------------------------------------------------------------------------
 # Switch mode spread
 # ----------------------------------------------------------------------------
-@pytest.mark.parametrize("values", [[1.0, 1.5, 0.5, 1.0, 2.0], [1.0, 2.0, 1.0, 0.5, 1.5]])
-def test_spread_sums_single_steps(values):
-    mean, spread = bits_network._spread(np.array(values))
-    assert mean == 1.0
-    assert spread == pytest.approx(2.0)
-
-
-def test_worst_phase_covers_a_shifted_switch(lossless):
+def shifted_corner(modes, cap_per_um=0.2e-15):
     corner = ideal_corner()
-    shifted = ideal_corner()
-    shifted.linear[("on", "f")] = shifted.linear[("on", "f")].copy()
-    shifted.linear[("on", "f")][:, 0, 0] += 1j * OMEGA * 0.2e-15
+    for mode in modes:
+        corner.linear[("on", mode)] = corner.linear[("on", mode)].copy()
+        corner.linear[("on", mode)][:, 0, 0] += 1j * OMEGA * cap_per_um
+    return corner
+
+
+@pytest.mark.parametrize("mode", ["f", "r"])
+def test_worst_pairing_covers_a_shifted_mode(lossless, mode):
     design = bits_network.textbook(90.0, 40e-9)
-    mean_plain, worst_plain = bits_network.bit_figures(design, corner, corner, 90.0)
-    mean, worst = bits_network.bit_figures(design, shifted, corner, 90.0)
+    plain = ideal_corner()
+    mean_plain, worst_plain = bits_network.bit_figures(design, plain, plain, 90.0)
+    mean, worst = bits_network.bit_figures(design, shifted_corner(mode), plain, 90.0)
+    every_switch_shifted, _ = bits_network.bit_figures(design, shifted_corner("fr"), plain, 90.0)
+    half_shifted, _ = bits_network.bit_figures(design, shifted_corner("fr", 0.1e-15), plain, 90.0)
     assert worst_plain["phase_err_deg"] == pytest.approx(mean_plain["phase_err_deg"], abs=1e-9)
-    assert worst["phase_err_deg"] > mean["phase_err_deg"] + 0.01
+    assert mean["phase_err_deg"] == pytest.approx(half_shifted["phase_err_deg"], abs=1e-9)
+    assert worst["phase_err_deg"] >= every_switch_shifted["phase_err_deg"] - 1e-12
+    assert worst["phase_err_deg"] > mean_plain["phase_err_deg"] + 0.002
 
 
 # ----------------------------------------------------------------------------
