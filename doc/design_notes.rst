@@ -210,3 +210,64 @@ of it, so the stage sets the figure. The bleed of section 10 moved it 0.8 dB low
 cascode now carries only part of the CS current. No attempt has been made on this goal beyond the
 follower current of at least 2.8 mA at every corner. It stays on the open list, and since it is a
 stretch goal it gates nothing.
+
+13. Switch mode set by the source's DC level
+============================================
+
+Section 2 treated the two BSIM4 modes of a switch at zero Vds as a numerical spread and held only
+their mean to the budgets. That is not enough, because a real source is never exactly at ground. A
+DC level of +1 uV or -1 uV at the macro's input flows through the on arms and the shunt inductors
+and sets the mode of every switch in the chain, so the result no longer rests on the sign of a
+1e-17 V residue. The states bench now runs every word at both signs and prints the drain-source
+voltage of each switch (``run.log``, lines ``switch vds``), and every switch of the three bits
+changes sign with the source. The bits bench runs each bit with its two ports at +1 uV and -1 uV
+in all four pairings, which gives both modes of the input and the output switch in every
+combination. Both benches report the worse case.
+
+The table gives the states bench's RMS phase error at each sign, from ``signoff sim
+signoff/indigo_vane.toml states --corner CORNER`` on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - +1 uV (deg)
+     - -1 uV (deg)
+     - Before, residue sign (deg)
+   * - tt
+     - 0.76
+     - 1.37
+     - 0.93
+   * - ss_cold
+     - 1.71
+     - 1.41
+     -
+   * - ss_hot
+     - 2.66
+     - 1.83
+     - 2.34
+   * - ff_cold
+     - 1.17
+     - 1.02
+     -
+   * - ff_hot
+     - 2.03
+     - 1.90
+     -
+
+The peak error at ss_hot is 5.14 degrees at +1 uV against 2.74 degrees at -1 uV. The bit budgets
+hold in every pairing at the five corners, except the two bit180 rows at tt that section 3
+already lists. bit45's step error at ff, 1.62 V, 105 C with low passives had read 1.02 degrees
+with residue modes, because the two states of the bit could sit in different modes. With the
+modes set by the ports it reads 0.34 degrees in the worst pairing (``signoff sim
+signoff/crossings.toml bits --corner ff_hot_vlow``), and that open item is closed.
+
+The bit optimiser had bounded the modes by the sum of single-switch deviations and held only the
+mean to its margin. It now evaluates the four pairings of the port signs and holds the worst
+pairing to the margin with the full weight. On the drawn values this model gives 0.37, 1.82 and
+0.75 degrees for the worst step errors of bit45, bit180 and bit90 (ff_hot, ff_cold and ff_hot),
+against 0.37, 1.81 and 0.73 degrees from the bits bench. A fresh search with the new cost moves
+bit45 to wider switches and a larger high-pass capacitor, trading phase margin for return loss
+margin. The drawn values were kept, because they hold every bit budget in every pairing and the
+cores are laid out from them.
+
