@@ -16,7 +16,8 @@ module wake_seq (
     output logic       ready
 );
 
-    localparam int WAIT_CYCLES = 12;
+    localparam int WAIT_CYCLES   = 12;
+    localparam int SETTLE_CYCLES = 6;
 
     logic       gclk;
     logic       enabled;
@@ -28,7 +29,10 @@ module wake_seq (
     logic [2:0] phase_sync;
     logic [2:0] phase_prev;
     logic [2:0] word;
+    logic [2:0] word_next;
     logic [2:0] applied;
+    logic       switching;
+    logic [2:0] settle_count;
 
     // ------------------------------------------------------------------------
     // Clock gate
@@ -58,18 +62,37 @@ module wake_seq (
     // Bias wait, mute release and word application
     // ------------------------------------------------------------------------
     assign open_gate = amp_on | (wait_count == 4'(WAIT_CYCLES - 1));
+    assign switching = open_gate & (~amp_on | (word != applied));
 
     always_ff @(posedge gclk or negedge run) begin
         if (!run) begin
             wait_count <= '0;
             amp_on     <= 1'b0;
-            ready      <= 1'b0;
             applied    <= '0;
         end else begin
             if (!open_gate) wait_count <= wait_count + 4'd1;
             amp_on  <= open_gate;
-            ready   <= amp_on;
             applied <= open_gate ? word : 3'b000;
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Ready
+    // ------------------------------------------------------------------------
+    // The output is blanked while the switches swap and while the stage
+    // leaves mute, so ready waits SETTLE_CYCLES edges after either. It also
+    // drops one edge ahead of a word change, when the agreed word first
+    // differs from the applied one, so that it is low before the switches move.
+    always_ff @(posedge gclk or negedge run) begin
+        if (!run) begin
+            settle_count <= '0;
+            ready        <= 1'b0;
+        end else begin
+            if (switching)
+                settle_count <= 3'(SETTLE_CYCLES - 1);
+            else if (settle_count != '0)
+                settle_count <= settle_count - 3'd1;
+            ready <= amp_on & ~switching & (settle_count == '0) & (word_next == applied);
         end
     end
 
@@ -80,6 +103,8 @@ module wake_seq (
     // be sampled as a mix of old and new bits. The word is taken only when
     // two successive synchronised samples agree, so a mixed sample never
     // reaches the switches.
+    assign word_next = (phase_sync == phase_prev) ? phase_sync : word;
+
     always_ff @(posedge gclk or negedge run) begin
         if (!run) begin
             phase_meta <= '0;
@@ -90,7 +115,7 @@ module wake_seq (
             phase_meta <= phase;
             phase_sync <= phase_meta;
             phase_prev <= phase_sync;
-            if (phase_sync == phase_prev) word <= phase_sync;
+            word       <= word_next;
         end
     end
 

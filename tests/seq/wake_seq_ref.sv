@@ -22,7 +22,8 @@ module wake_seq_ref (
     localparam int BIAS_EDGE    = 2;
     localparam int BIAS_WAIT    = 12;
     localparam int UNMUTE_EDGE  = BIAS_EDGE + BIAS_WAIT;
-    localparam int READY_EDGE   = UNMUTE_EDGE + 1;
+    localparam int SETTLE       = 6;
+    localparam int READY_EDGE   = UNMUTE_EDGE + SETTLE;
     localparam int FIRST_SAMPLE = BIAS_EDGE + 1;
     localparam int WORD_DELAY   = 3;
     localparam int MAX_EDGES    = 4096;
@@ -46,12 +47,25 @@ module wake_seq_ref (
         return 3'b000;
     endfunction
 
+    function automatic logic [2:0] shown_word(int edge_number);
+        return (edge_number >= UNMUTE_EDGE) ? agreed_word(edge_number) : 3'b000;
+    endfunction
+
+    // ready after edge k: the switches last moved SETTLE or more edges ago,
+    // and they do not move on the next edge.
+    function automatic logic steady(int edge_number);
+        if (edge_number < READY_EDGE) return 1'b0;
+        for (int k = edge_number - SETTLE + 1; k <= edge_number + 1; k++)
+            if (shown_word(k) != shown_word(k - 1)) return 1'b0;
+        return 1'b1;
+    endfunction
+
     task automatic show();
         logic [2:0] word;
         bias_en = (edges >= BIAS_EDGE);
         amp_on  = (edges >= UNMUTE_EDGE);
-        ready   = (edges >= READY_EDGE);
-        word    = amp_on ? agreed_word(edges) : 3'b000;
+        ready   = steady(edges);
+        word    = shown_word(edges);
         d45     = word[0];
         d90     = word[1];
         d180    = word[2];

@@ -7,8 +7,10 @@ module wake_seq_tb;
 
     localparam real PERIOD = 20.0;
     localparam real SKEW   = 0.1;
+    localparam int  SETTLE = 6;
 
     logic       clk   = 1'b0;
+    bit         clock_running = 1'b1;
     logic       rst_n = 1'bx;
     logic       en    = 1'bx;
     logic [2:0] phase = 3'b000;
@@ -47,7 +49,8 @@ module wake_seq_tb;
         .ready   (ref_ready)
     );
 
-    always #(PERIOD / 2) clk = ~clk;
+    // A stopped clock stays at the level it had.
+    always #(PERIOD / 2) if (clock_running) clk = ~clk;
 
     // ------------------------------------------------------------------------
     // Checks
@@ -114,15 +117,16 @@ module wake_seq_tb;
     endtask
 
     // Exact wake-up: bias_en on the 2nd gated edge, amp_on and the word on
-    // the 14th, ready on the 15th. en must have risen just before edge 1.
+    // the 14th, ready SETTLE edges later. en must have risen just before
+    // edge 1.
     task automatic expect_wake(input logic [2:0] word, input string label);
-        for (int n = 1; n <= 20; n++) begin
+        for (int n = 1; n <= 24; n++) begin
             edges(1);
             check(bias_en === (n >= 2),
                   $sformatf("%s: bias_en %b after edge %0d", label, bias_en, n));
             check(amp_on === (n >= 14),
                   $sformatf("%s: amp_on %b after edge %0d", label, amp_on, n));
-            check(ready === (n >= 15),
+            check(ready === (n >= 14 + SETTLE),
                   $sformatf("%s: ready %b after edge %0d", label, ready, n));
             check(applied() === (n >= 14 ? word : 3'b000),
                   $sformatf("%s: word %b after edge %0d", label, applied(), n));
@@ -133,17 +137,47 @@ module wake_seq_tb;
         check(outputs() === 6'b0, $sformatf("%s: outputs %b", label, outputs()));
     endtask
 
-    // A clean word change lands on the 5th edge after it and not before.
+    // A clean word change reaches the switches on the 5th edge after it and
+    // not before. ready drops on the 4th edge and returns SETTLE edges after
+    // the switches move. A repeated word leaves ready high.
+    task automatic expect_step(input logic [2:0] old_word, input logic [2:0] word,
+                               input string label);
+        bit moves;
+        moves = (word !== old_word);
+        for (int n = 1; n <= 5 + SETTLE + 1; n++) begin
+            edges(1);
+            check(applied() === (n >= 5 ? word : old_word),
+                  $sformatf("%s: word %b after edge %0d", label, applied(), n));
+            check(ready === !(moves && n >= 4 && n < 5 + SETTLE),
+                  $sformatf("%s: ready %b after edge %0d", label, ready, n));
+        end
+    endtask
+
     task automatic step_word(input logic [2:0] word);
         logic [2:0] old_word;
         old_word = applied();
         in_low_phase();
         phase = word;
-        for (int n = 1; n <= 5; n++) begin
-            edges(1);
-            check(applied() === (n >= 5 ? word : old_word),
-                  $sformatf("step to %b: word %b after edge %0d", word, applied(), n));
+        expect_step(old_word, word, $sformatf("step to %b", word));
+    endtask
+
+    // Every output must hold while the clock is stopped.
+    task automatic expect_hold(input int periods, input string label);
+        logic [5:0] held;
+        held = outputs();
+        for (int n = 1; n <= periods; n++) begin
+            #(PERIOD);
+            check(outputs() === held,
+                  $sformatf("%s: outputs %b, held %b after %0d periods",
+                            label, outputs(), held, n));
         end
+    endtask
+
+    // Stop the clock in its low phase, or just after a rising edge.
+    task automatic stop_clock(input bit high);
+        if (high) in_high_phase();
+        else      in_low_phase();
+        clock_running = 1'b0;
     endtask
 
     // Bits move SKEW before and after a clock edge: early_bits first, the
@@ -196,9 +230,10 @@ module wake_seq_tb;
         en = 1'b1;
         expect_wake(3'b110, "wake, en in high phase");
 
-        // every word while ready
+        // every word while ready, then a repeated word
         for (int word = 0; word < 8; word++)
             step_word(3'(word));
+        step_word(3'b111);
 
         // word changes across a clock edge with skew between bits
         step_word(3'b011);
@@ -261,6 +296,49 @@ module wake_seq_tb;
         in_low_phase();
         rst_n = 1'b1;
         expect_wake(3'b010, "wake after rst_n");
+
+        // clock stopped low while ready, the word changed meanwhile; the new
+        // word is taken from the first edge after the restart
+        stop_clock(1'b0);
+        check(ready === 1'b1, "ready before the clock stops low");
+        phase = 3'b101;
+        expect_hold(50, "clock stopped low, ready");
+        clock_running = 1'b1;
+        expect_step(3'b010, 3'b101, "restart after a low stop");
+
+        // clock stopped high while ready
+        stop_clock(1'b1);
+        expect_hold(50, "clock stopped high, ready");
+        clock_running = 1'b1;
+        edges(4);
+        check(outputs() === {3'b111, 3'b101},
+              $sformatf("restart after a high stop: outputs %b", outputs()));
+
+        // clock stopped while ready waits for a new word to settle
+        in_low_phase();
+        phase = 3'b011;
+        edges(7);
+        check(ready === 1'b0 && applied() === 3'b011, "settling before the clock stops");
+        stop_clock(1'b0);
+        expect_hold(30, "clock stopped while settling");
+        clock_running = 1'b1;
+        for (int n = 1; n <= SETTLE; n++) begin
+            edges(1);
+            check(ready === (n >= SETTLE - 2),
+                  $sformatf("settling after restart: ready %b after edge %0d", ready, n));
+        end
+
+        // en dropped and raised again with the clock stopped
+        stop_clock(1'b0);
+        en = 1'b0;
+        settle_reset();
+        expect_all_low("en dropped with the clock stopped");
+        phase = 3'b110;
+        #(PERIOD);
+        en = 1'b1;
+        expect_hold(10, "en raised with the clock stopped");
+        clock_running = 1'b1;
+        expect_wake(3'b110, "wake after a clock restart");
 
         edges(4);
         $display("seq bench: %0d checks, %0d failed", checks, failures);
