@@ -13,8 +13,8 @@ COLUMNS = ["v(rfsrc)", "v(rfin)", "v(rfout)", "v(vdd)", "v(en)", "v(bias_en)",
            "v(amp_on)", "v(d45)", "v(d90)", "v(d180)", "v(ready)"]
 SWITCH_LINES = ["v(d45)", "v(d90)", "v(d180)"]
 
-# words in the order the bench applies them
-WORDS = (7, 1, 2)
+# words applied after each release of en, in the bench's order
+RELEASES = ((7, 1, 2), (7,))
 STEP_DEG = 45.0
 
 GAIN_BAND_DB = 0.5
@@ -45,27 +45,45 @@ def crossings(time, values, threshold, direction):
     return time[change] + share * (time[change + 1] - time[change])
 
 
-def word_steps(time, vectors):
-    """Times of enable, of unmute and of each word step on the switch lines after unmute."""
+def logic_threshold(vectors):
     threshold = 0.5 * float(np.median(vectors["v(vdd)"]))
     if threshold <= 0.1:
         raise MeasurementError("the supply is not up")
-    enable = crossings(time, vectors["v(en)"], threshold, +1)
-    if len(enable) != 1:
-        raise MeasurementError(f"en rises {len(enable)} times, expected once")
-    unmute = crossings(time, vectors["v(amp_on)"], threshold, +1)
-    unmute = unmute[unmute > enable[0]]
-    if len(unmute) == 0:
-        raise MeasurementError("amp_on never rises after en")
+    return threshold
 
+
+def releases(time, vectors, plan=RELEASES):
+    """Each release of en: its start and end, and the segments in which one word is applied.
+
+    A segment runs from unmute or a word step on the switch lines to the next step, the fall of en
+    or the end of the record.
+    """
+    threshold = logic_threshold(vectors)
+    rises = crossings(time, vectors["v(en)"], threshold, +1)
+    falls = crossings(time, vectors["v(en)"], threshold, -1)
+    if len(rises) != len(plan):
+        raise MeasurementError(f"en rises {len(rises)} times, expected {len(plan)}")
+    unmutes = crossings(time, vectors["v(amp_on)"], threshold, +1)
     changes = np.sort(np.concatenate(
         [crossings(time, vectors[name], threshold, 0) for name in SWITCH_LINES]))
-    changes = changes[changes > unmute[0] + STEP_GROUP_S]
-    steps = [float(moment) for index, moment in enumerate(changes)
-             if index == 0 or moment - changes[index - 1] > STEP_GROUP_S]
-    if len(steps) != len(WORDS) - 1:
-        raise MeasurementError(f"{len(steps)} word steps after unmute, expected {len(WORDS) - 1}")
-    return float(enable[0]), float(unmute[0]), steps
+
+    found = []
+    for enable, words in zip(rises, plan):
+        later = falls[falls > enable]
+        end = float(later[0]) if len(later) else float(time[-1])
+        unmute = unmutes[(unmutes > enable) & (unmutes < end)]
+        if len(unmute) == 0:
+            raise MeasurementError(f"amp_on never rises after en at {enable * 1e9:.1f} ns")
+        moves = changes[(changes > unmute[0] + STEP_GROUP_S) & (changes < end)]
+        steps = [float(moment) for index, moment in enumerate(moves)
+                 if index == 0 or moment - moves[index - 1] > STEP_GROUP_S]
+        if len(steps) != len(words) - 1:
+            raise MeasurementError(f"{len(steps)} word steps after en at {enable * 1e9:.1f} ns, "
+                                   f"expected {len(words) - 1}")
+        starts = [float(unmute[0])] + steps
+        found.append({"enable": float(enable), "end": end, "words": words,
+                      "segments": list(zip(starts, steps + [end]))})
+    return found
 
 
 # ----------------------------------------------------------------------------
@@ -126,21 +144,25 @@ def settled(windows, start, end):
 # ----------------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------------
-def wake_time(windows, enable, step, final):
-    """Time from enable to the last window, before the step, outside the band around final."""
-    centre, _, last, response = windows
-    chosen = (centre >= enable) & (last <= step)
-    ratio = response[chosen] / final
+def outside_band(response, final):
+    ratio = np.asarray(response) / final
     with np.errstate(divide="ignore"):
         gain_off = np.abs(20 * np.log10(np.abs(ratio))) > GAIN_BAND_DB
     phase_off = np.abs(wrap_error(np.degrees(np.angle(ratio)))) > PHASE_BAND_DEG
-    outside = np.nonzero(gain_off | phase_off)[0]
+    return gain_off | phase_off
+
+
+def settle_time(windows, start, end, final):
+    """Centre of the last window from start to end that lies outside the band around final."""
+    centre, _, last, response = windows
+    chosen = (centre >= start) & (last <= end)
+    outside = np.nonzero(outside_band(response[chosen], final))[0]
     if len(outside) == 0:
-        raise MeasurementError("the output never leaves its settled band after en")
-    return float(centre[chosen][outside[-1]] - enable)
+        raise MeasurementError(f"the output never leaves its settled band after {start * 1e9:.1f} ns")
+    return float(centre[chosen][outside[-1]])
 
 
-def mapping_error(finals, words=WORDS):
+def mapping_error(finals, words):
     """Worst error of each settled step's relative phase against 45 degrees a word step.
 
     A word that lags more has a larger relative phase: -(arg S21(new) - arg S21(old)).
@@ -154,15 +176,89 @@ def mapping_error(finals, words=WORDS):
     return max(errors)
 
 
-def measure(time, vectors):
-    enable, unmute, steps = word_steps(time, vectors)
+def ready_margins(windows, release, finals, rises, falls):
+    """Margins of ready against the output in one release, negative where ready is early or late.
+
+    A window is unsettled before unmute, across a word step, and wherever it lies outside the band
+    of its segment. Each time ready rises it must follow the last unsettled window, and each time it
+    falls it must come before the next one. An unsettled window while ready is high counts against
+    the rise in the first half of that time and against the fall in the second.
+    """
+    centre, first, last, response = windows
+    enable, end, segments = release["enable"], release["end"], release["segments"]
+    steady = np.zeros(len(centre), dtype=bool)
+    for (start, stop), final in zip(segments, finals):
+        within = (first >= start) & (last <= stop)
+        steady[within] = ~outside_band(response[within], final)
+    unsettled = centre[(centre >= enable) & (last <= end) & ~steady]
+
+    rises = rises[(rises > enable) & (rises < end)]
+    if len(rises) != len(segments):
+        raise MeasurementError(f"ready rises {len(rises)} times after en at {enable * 1e9:.1f} ns, "
+                               f"expected {len(segments)}, once after unmute and after each step")
+    margins = []
+    for rise in rises:
+        later = falls[falls > rise]
+        fall = min(float(later[0]), end) if len(later) else end
+        middle = 0.5 * (rise + fall)
+        before = unsettled[unsettled <= middle]
+        if len(before) == 0:
+            raise MeasurementError(f"no muted output between en and ready at {rise * 1e9:.1f} ns")
+        margins.append(rise - float(before[-1]))
+        after = unsettled[unsettled > middle]
+        if len(after):
+            margins.append(float(after[0]) - fall)
+    return margins, float(rises[0]) - enable
+
+
+def distinct_times(time, vectors):
+    """Drop rows that repeat the previous time stamp.
+
+    After a breakpoint the simulator takes steps shorter than the 11 digits that wrdata prints, so
+    a few rows share one time stamp. A time that goes back is an error.
+    """
+    time = np.asarray(time, dtype=float)
+    steps = np.diff(time)
+    if len(time) < 2 or np.any(steps < 0):
+        raise MeasurementError("the time scale is not increasing")
+    keep = np.concatenate([[True], steps > 0])
+    return time[keep], {name: np.asarray(values)[keep] for name, values in vectors.items()}
+
+
+def measure(time, vectors, plan=RELEASES):
+    time, vectors = distinct_times(time, vectors)
+    found = releases(time, vectors, plan)
     windows = demodulate(time, vectors["v(rfsrc)"], vectors["v(rfout)"])
-    starts = [unmute] + steps
-    ends = steps + [float(windows[2][-1])]
-    finals = [settled(windows, start, end) for start, end in zip(starts, ends)]
+    record_end = float(windows[2][-1])
+    threshold = logic_threshold(vectors)
+    rises = crossings(time, vectors["v(ready)"], threshold, +1)
+    falls = crossings(time, vectors["v(ready)"], threshold, -1)
+
+    wakes, switches, margins, readies, mappings = [], [], [], [], []
+    for release in found:
+        segments = [(start, min(stop, record_end)) for start, stop in release["segments"]]
+        release["segments"] = segments
+        finals = [settled(windows, start, stop) for start, stop in segments]
+        wakes.append(settle_time(windows, release["enable"], segments[0][1], finals[0])
+                     - release["enable"])
+        for (start, stop), final in zip(segments[1:], finals[1:]):
+            switches.append(settle_time(windows, start, stop, final) - start)
+        if len(finals) > 1:
+            mappings.append(mapping_error(finals, release["words"]))
+        release_margins, ready = ready_margins(windows, release, finals, rises, falls)
+        margins += release_margins
+        readies.append(ready)
+        print(f"wakeup: en at {release['enable'] * 1e9:.2f} ns, settled after "
+              f"{wakes[-1] * 1e9:.2f} ns, ready after {ready * 1e9:.2f} ns, least ready margin "
+              f"{min(release_margins) * 1e9:.2f} ns", file=sys.stderr)
+    if not switches or not mappings:
+        raise MeasurementError("no word step while ready")
     return {
-        "wake_ns": 1e9 * wake_time(windows, enable, steps[0], finals[0]),
-        "map_err_deg": mapping_error(finals),
+        "wake_ns": 1e9 * max(wakes),
+        "ready_ns": 1e9 * max(readies),
+        "ready_margin_ns": 1e9 * min(margins),
+        "switch_ns": 1e9 * max(switches),
+        "map_err_deg": max(mappings),
     }
 
 
