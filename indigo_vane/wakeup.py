@@ -179,6 +179,8 @@ def mapping_error(finals, words):
 def ready_margins(windows, release, finals, rises, falls):
     """Margins of ready against the output in one release, negative where ready is early or late.
 
+    Returns the margins at each rise, at each fall, and the time from en to the first rise.
+
     A window is unsettled before unmute, across a word step, and wherever it lies outside the band
     of its segment. Each time ready rises it must follow the last unsettled window, and each time it
     falls it must come before the next one. An unsettled window while ready is high counts against
@@ -196,7 +198,7 @@ def ready_margins(windows, release, finals, rises, falls):
     if len(rises) != len(segments):
         raise MeasurementError(f"ready rises {len(rises)} times after en at {enable * 1e9:.1f} ns, "
                                f"expected {len(segments)}, once after unmute and after each step")
-    margins = []
+    after_settled, ahead = [], []
     for rise in rises:
         later = falls[falls > rise]
         fall = min(float(later[0]), end) if len(later) else end
@@ -204,11 +206,11 @@ def ready_margins(windows, release, finals, rises, falls):
         before = unsettled[unsettled <= middle]
         if len(before) == 0:
             raise MeasurementError(f"no muted output between en and ready at {rise * 1e9:.1f} ns")
-        margins.append(rise - float(before[-1]))
+        after_settled.append(rise - float(before[-1]))
         after = unsettled[unsettled > middle]
         if len(after):
-            margins.append(float(after[0]) - fall)
-    return margins, float(rises[0]) - enable
+            ahead.append(float(after[0]) - fall)
+    return after_settled, ahead, float(rises[0]) - enable
 
 
 def distinct_times(time, vectors):
@@ -234,7 +236,7 @@ def measure(time, vectors, plan=RELEASES):
     rises = crossings(time, vectors["v(ready)"], threshold, +1)
     falls = crossings(time, vectors["v(ready)"], threshold, -1)
 
-    wakes, switches, margins, readies, mappings = [], [], [], [], []
+    wakes, switches, after_settled, ahead, readies, mappings = [], [], [], [], [], []
     for release in found:
         segments = [(start, min(stop, record_end)) for start, stop in release["segments"]]
         release["segments"] = segments
@@ -245,18 +247,20 @@ def measure(time, vectors, plan=RELEASES):
             switches.append(settle_time(windows, start, stop, final) - start)
         if len(finals) > 1:
             mappings.append(mapping_error(finals, release["words"]))
-        release_margins, ready = ready_margins(windows, release, finals, rises, falls)
-        margins += release_margins
+        rise_margins, fall_margins, ready = ready_margins(windows, release, finals, rises, falls)
+        after_settled += rise_margins
+        ahead += fall_margins
         readies.append(ready)
         print(f"wakeup: en at {release['enable'] * 1e9:.2f} ns, settled after "
-              f"{wakes[-1] * 1e9:.2f} ns, ready after {ready * 1e9:.2f} ns, least ready margin "
-              f"{min(release_margins) * 1e9:.2f} ns", file=sys.stderr)
-    if not switches or not mappings:
+              f"{wakes[-1] * 1e9:.2f} ns, ready after {ready * 1e9:.2f} ns, ready follows the band by "
+              f"{min(rise_margins) * 1e9:.2f} ns or more", file=sys.stderr)
+    if not switches or not mappings or not ahead:
         raise MeasurementError("no word step while ready")
     return {
         "wake_ns": 1e9 * max(wakes),
         "ready_ns": 1e9 * max(readies),
-        "ready_margin_ns": 1e9 * min(margins),
+        "ready_after_settled_ns": 1e9 * min(after_settled),
+        "ready_lead_ns": 1e9 * min(ahead),
         "switch_ns": 1e9 * max(switches),
         "map_err_deg": max(mappings),
     }

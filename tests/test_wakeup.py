@@ -187,7 +187,9 @@ def test_switching_takes_worse_step(time, constants, step):
 def test_ready_after_settling_and_ahead_of_steps(time):
     figures = wakeup.measure(time, record(time, gain_of(), lag_of()))
     half_window = 0.5e9 * wakeup.WINDOW_PERIODS / FREQUENCY
-    assert figures["ready_margin_ns"] == pytest.approx(1e9 * READY_LEAD - half_window, abs=0.5)
+    assert figures["ready_after_settled_ns"] == pytest.approx(
+        1e9 * READY_DELAY - settle_ns(10e-9, MUTE), abs=1.0)
+    assert figures["ready_lead_ns"] == pytest.approx(1e9 * READY_LEAD - half_window, abs=0.5)
     assert figures["ready_ns"] == pytest.approx(1e9 * (UNMUTES[0] - ENABLES[0] + READY_DELAY),
                                                 abs=0.5)
 
@@ -195,13 +197,15 @@ def test_ready_after_settling_and_ahead_of_steps(time):
 def test_early_ready_gives_negative_margin(time):
     ready = ready_line(time, delay=20e-9)
     figures = wakeup.measure(time, record(time, gain_of(), lag_of(), ready=ready))
-    assert figures["ready_margin_ns"] == pytest.approx(20.0 - settle_ns(10e-9, MUTE), abs=1.0)
+    assert figures["ready_after_settled_ns"] == pytest.approx(20.0 - settle_ns(10e-9, MUTE), abs=1.0)
+    assert figures["ready_lead_ns"] > 15.0
 
 
 def test_late_fall_gives_negative_margin(time):
     ready = ready_line(time, lead=-10e-9)
     figures = wakeup.measure(time, record(time, gain_of(), lag_of(), ready=ready))
-    assert figures["ready_margin_ns"] == pytest.approx(-10.8, abs=0.5)
+    assert figures["ready_lead_ns"] == pytest.approx(-10.8, abs=0.5)
+    assert figures["ready_after_settled_ns"] > 25.0
 
 
 def test_ready_missing_after_a_step_fails(time):
@@ -258,7 +262,8 @@ def test_record_through_main(tmp_path, monkeypatch, capsys, time):
     write_record(tmp_path, time, record(time, gain_of(), lag_of()))
     status, figures = run_main(tmp_path, monkeypatch, capsys)
     assert status == 0
-    assert set(figures) == {"wake_ns", "ready_ns", "ready_margin_ns", "switch_ns", "map_err_deg"}
+    assert set(figures) == {"wake_ns", "ready_ns", "ready_after_settled_ns", "ready_lead_ns",
+                            "switch_ns", "map_err_deg"}
     assert figures["wake_ns"] == pytest.approx(30.0 + settle_ns(10e-9, MUTE), abs=1.0)
 
 
