@@ -73,7 +73,7 @@ module reset_test;
         // released, every output known on every cycle of the wake-up
         phase = 3'b011;
         en    = 1'b1;
-        for (int n = 0; n < 20; n++) begin
+        for (int n = 0; n < 24; n++) begin
             cycles(1);
             count_unknowns($sformatf("cycle %0d after enable", n + 1));
         end
