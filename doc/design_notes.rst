@@ -271,3 +271,56 @@ bit45 to wider switches and a larger high-pass capacitor, trading phase margin f
 margin. The drawn values were kept, because they hold every bit budget in every pairing and the
 cores are laid out from them.
 
+14. ready ahead of the output
+=============================
+
+The first sequencer raised ready one clock after amp_on. At that edge S21 was still 21.7 dB below
+its settled value at tt and 74.8 dB at ss_cold, and ready stayed high while a word change blanked
+the output for 30 to 47 ns as gh and gl swapped. ready now waits six gated cycles (120 ns) after
+unmute or after the switches take a new word, and falls one cycle before the switches move, which
+is the edge where the agreed word first differs from the applied one. A repeated word leaves it
+high. With the clock stopped, every output holds, so a system can stop the 50 MHz clock (whose 48th
+harmonic is 2.400 GHz) once ready is high. The self-checking bench covers the stop and the restart.
+
+The wake-up bench releases en twice: 0.5 ns after a clock edge, so that the clock gate waits almost
+a whole period, and about 1.2 ns before one. The table gives the worse release at each corner,
+from ``signoff sim signoff/indigo_vane.toml wakeup --corner CORNER`` on the schematic, before the
+gain stage repairs of sections 15 to 17.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - en to settled (ns)
+     - en to ready (ns)
+     - ready after settled (ns)
+     - Switching time (ns)
+   * - tt
+     - 313.6
+     - 399.9
+     - 86.3
+     - 30.8
+   * - ss_cold
+     - 339.4
+     - 399.9
+     - 60.5
+     - 47.4
+   * - ss_hot
+     - 344.0
+     - 399.9
+     - 55.9
+     - 48.3
+   * - ff_cold
+     - 300.7
+     - 399.9
+     - 99.2
+     - 19.9
+   * - ff_hot
+     - 305.7
+     - 399.9
+     - 94.2
+     - 25.8
+
+The row on the time from settled to ready is written as ready after settled, at least 0, because
+signoff fails a figure that meets a lone maximum only by being negative.
+
