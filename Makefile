@@ -18,10 +18,10 @@ corner_name   = $(if $(filter ss ff,$(1)),$(1)_cold,$(1))
 at_args       = $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 SIM           = signoff sim $(CONFIG)
 
-.PHONY: all netlist rtl states bits order wakeup power powerdown noise p1db \
-        stability startup mismatch headroom mute optimize-bits test signoff clean
+.PHONY: all netlist rtl layout pex layout-png states bits order wakeup power powerdown \
+        noise p1db stability startup mismatch headroom mute optimize-bits test signoff clean
 
-all: netlist rtl
+all: netlist rtl layout
 
 # ----------------------------------------------------------------------------
 # Netlists
@@ -33,6 +33,42 @@ build/netlist/%.spice: xschem/%.sch
 	xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  --rcfile $(XSCHEMRC) -o build/netlist -N $*.spice $<
 	@test -s $@
+
+# ----------------------------------------------------------------------------
+# Layout of the bit cores: Magic draws them from the kit's device generators
+# ----------------------------------------------------------------------------
+CORES        := bit45_core bit180_core bit90_core
+LAYOUTS      := $(CORES:%=build/layout/%.gds)
+MAGICRC      := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+KLAYOUT_LYP  := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+
+layout: $(LAYOUTS)
+
+$(LAYOUTS) &: layout/cores.tcl
+	@rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/cores.tcl </dev/null
+	@for gds in $(LAYOUTS); do test -s $$gds || { echo "$$gds not written"; exit 1; }; done
+
+# the states bench on the schematic and on the extracted cores, side by side
+pex: netlist rtl layout
+	@mkdir -p build/pex
+	signoff extract $(CONFIG) $(CORES)
+	set -o pipefail; $(SIM) states --corner $(call corner_name,$(CORNER)) $(at_args) --schematic \
+	  --out build/pex/schematic | tee build/pex/schematic.log
+	set -o pipefail; $(SIM) states --corner $(call corner_name,$(CORNER)) $(at_args) \
+	  --out build/pex/extracted | tee build/pex/extracted.log
+	@awk -v corner=$(call corner_name,$(CORNER)) -F'[:,] *' '/^states / { for (i = 2; i <= NF; i++) { split($$i, kv, "="); \
+	    if (FILENAME == ARGV[1]) { names[++n] = kv[1]; schematic[kv[1]] = kv[2] } else extracted[kv[1]] = kv[2] } } \
+	  END { printf "\n%-20s %12s %12s\n", "states, " corner, "schematic", "extracted"; \
+	    for (i = 1; i <= n; i++) printf "%-20s %12s %12s\n", names[i], schematic[names[i]], extracted[names[i]] }' \
+	  build/pex/schematic.log build/pex/extracted.log
+
+# one small picture of each core for the documentation
+layout-png: layout
+	for core in $(CORES); do \
+	  klayout -zz -rd gds=build/layout/$$core.gds -rd png=doc/$$core.png -rd lyp=$(KLAYOUT_LYP) \
+	    -r layout/png.py || exit 1; \
+	done
 
 # ----------------------------------------------------------------------------
 # Sequencer for d_cosim

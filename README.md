@@ -29,27 +29,29 @@ phase.
 ## Results
 
 Every figure below comes from one `signoff run signoff/indigo_vane.toml` (and
-`signoff run signoff/crossings.toml` for the crossing rows) on the schematic netlists, at the five
-corners of the specification: tt (1.80 V, 27 C), ss_cold and ss_hot (1.62 V, -40 and 105 C, high
-passives) and ff_cold and ff_hot (1.98 V, -40 and 105 C, low passives). The bit cores are not drawn
-yet, so no figure comes from an extracted layout, and the Python model is not built yet. The worst
-value is given with the corner where it occurs.
+`signoff run signoff/crossings.toml` for the crossing rows) at the five corners of the
+specification: tt (1.80 V, 27 C), ss_cold and ss_hot (1.62 V, -40 and 105 C, high passives) and
+ff_cold and ff_hot (1.98 V, -40 and 105 C, low passives). The three bit cores are simulated from
+their Magic extraction (capacitance only), the gain stage, bias generator and drivers from their
+schematics; signoff marks such a mix "on the schematic". The Python model is not built yet. The
+worst value is given with the corner where it occurs. Each drawn core also passes its own
+configuration (`signoff/bit*_core.toml`: DRC, LVS, one row on the core alone).
 
 | Figure                                         | Limit          | Worst      | Corner   | Status            |
 |------------------------------------------------|----------------|------------|----------|-------------------|
-| Peak phase error, 8 states, band, typical      | at most 22.5   | 1.52 deg   | tt       | met               |
-| Peak phase error, 8 states, band, every corner | at most 22.5   | 3.85 deg   | ss_hot   | met               |
-| RMS phase error, 8 states, band                | at most 5      | 2.34 deg   | ss_hot   | met (schematic)   |
-| Amplitude variation across states              | at most 1.5    | 0.51 dB    | ss_hot   | met               |
-| S11, every state                               | at most -9.5   | -13.0 dB   | ss_hot   | met (schematic)   |
-| S22, every state                               | at most -9.5   | -14.3 dB   | ff_cold  | met (schematic)   |
-| S21, every state                               | at least -9    | -3.37 dB   | ff_hot   | met               |
-| Wake-up, enable to 0.5 dB and 2 degrees        | at most 500    | 330 ns     | ss_hot   | met               |
+| Peak phase error, 8 states, band, typical      | at most 22.5   | 1.56 deg   | tt       | met               |
+| Peak phase error, 8 states, band, every corner | at most 22.5   | 6.82 deg   | ss_hot   | met               |
+| RMS phase error, 8 states, band                | at most 5      | 4.40 deg   | ss_hot   | met (extracted)   |
+| Amplitude variation across states              | at most 1.5    | 0.85 dB    | ss_hot   | met               |
+| S11, every state                               | at most -9.5   | -10.7 dB   | ss_hot   | met (extracted)   |
+| S22, every state                               | at most -9.5   | -14.3 dB   | ff_cold  | met (extracted)   |
+| S21, every state                               | at least -9    | -2.81 dB   | ff_hot   | met               |
+| Wake-up, enable to 0.5 dB and 2 degrees        | at most 500    | 334 ns     | ss_hot   | met               |
 | Power-down current (analog macro alone)        | at most 10     | 0.041 uA   | ff_hot   | met, sequencer open |
 | Active power                                   | at most 15     | 13.85 mW   | tt       | met               |
-| Input P1dB (stretch)                           | at least -5    | -9.00 dBm  | ss_cold  | missed (-7.70 at tt) |
-| Noise figure by .noise (stretch)               | at most 14     | 11.66 dB   | tt       | met               |
-| bit180 mismatch, sigma of 30 samples           | at most 1      | 0.014 deg  | tt       | met               |
+| Input P1dB (stretch)                           | at least -5    | -9.63 dBm  | ss_cold  | missed (-8.31 at tt) |
+| Noise figure by .noise (stretch)               | at most 14     | 11.06 dB   | tt       | met               |
+| bit180 mismatch, sigma of 30 samples           | at most 1      | 0.080 deg  | tt       | met               |
 | Gain stage mu, 10 MHz to 20 GHz                | at least 1     | 1.0431     | ss_hot   | met               |
 | Bias start-up ratio                            | 0.95 to 1.05   | 0.99998    | ff_hot   | met               |
 | Sequencer testbench failures, reset unknowns   | 0              | 0, 0       |          | met               |
@@ -57,22 +59,31 @@ value is given with the corner where it occurs.
 | Gain stage headroom over saturation            | at least 0.05  | 0.089 V    | ss_cold  | met               |
 | Gain stage headroom at the three crossings     | at least 0.05  | 0.070 V    | ss_cold_plow | met           |
 | Mute attenuation                               | at least 20    | 20.7 dB    | ss_hot   | met               |
-| bit180 loss, set state, typical budget         | at most 2.5    | 2.53 dB    | tt       | open              |
-| Bit return loss, typical budget                | at most -20    | -19.02 dB  | tt       | open              |
+| Bit return loss, typical budget                | at most -20    | -17.61 dB  | tt       | open (bit45)      |
+| Bit return loss, every corner                  | at most -16    | -15.62 dB  | ss_hot   | open (bit45)      |
+| bit180 step error                              | at most 2      | 2.37 deg   | ss_hot   | open              |
 
 The last group are the project's own rows, taken from the design budgets of the blocks. `signoff/pending` lists every
 open item with its reason, and `doc/design_notes.rst` records the design failures met on the way.
 
 ## Setting up
 
-The project needs the `signoff` command, ngspice with XSPICE and d_cosim, xschem, Icarus Verilog and
-the SKY130 PDK under `PDK_ROOT`, as installed on the project's machines, and the Python packages in
-`requirements.txt` (`python3 -m pip install -r requirements.txt`). Only a `signoff run` that ends in
-SIGNOFF PASS is signed off.
+The project needs the `signoff` command, ngspice with XSPICE and d_cosim, xschem, Magic, Icarus
+Verilog and the SKY130 PDK under `PDK_ROOT` (and KLayout for the pictures), as installed on the
+project's machines, and the Python packages in `requirements.txt`
+(`python3 -m pip install -r requirements.txt`). Only a `signoff run` that ends in SIGNOFF PASS is
+signed off.
 
 Run the main job, the eight phase words over the band at one corner:
 
     make states CORNER=ss VDD=1.62 TEMP=-40
+
+Draw the three bit cores (build/layout/, never committed), compare the states bench on their
+extraction with the schematic, and redraw the pictures in `doc/`:
+
+    make layout
+    make pex CORNER=ss_hot
+    make layout-png
 
 Pass the tests:
 
@@ -88,10 +99,11 @@ The table lists where each part of the design is kept.
 | Folder        | Contents                                                                  |
 |---------------|---------------------------------------------------------------------------|
 | `xschem/`     | leaf cells: the three bit cores, gain stage, bias generator, gate driver  |
+| `layout/`     | Magic script that draws the bit cores, and their picture script           |
 | `spice/`      | SPICE above the leaves: inductor model, bits, top macro, d_cosim wrapper  |
 | `rtl/`        | wake-up sequencer                                                         |
 | `benches/`    | ngspice testbenches                                                       |
 | `indigo_vane/`| measurement scripts and the bit optimiser                                 |
 | `signoff/`    | sign-off configurations, locked limits, open items                        |
 | `tests/`      | measurement tests, sequencer testbench, planted faults                    |
-| `doc/`        | design review findings and design notes                                   |
+| `doc/`        | design review findings, design notes, pictures of the drawn cores         |
