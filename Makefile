@@ -22,16 +22,20 @@ corner_name   = $(if $(filter ss ff,$(1)),$(1)_cold,$(1))
 at_args       = $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 SIM           = signoff sim $(CONFIG)
 
-.PHONY: all help netlist rtl states bits order wakeup power powerdown noise p1db \
-        stability startup mismatch headroom mute optimize-bits datasheet test signoff clean
+.PHONY: all help netlist rtl layout pex layout-png states bits order wakeup power \
+        powerdown noise p1db stability startup mismatch headroom mute optimize-bits \
+        datasheet test signoff clean
 
-all: netlist rtl
+all: netlist rtl layout
 
 help:
 	@echo "make all                                  netlists and the sequencer build"
 	@echo "make states CORNER=ss VDD=1.62 TEMP=-40   eight phase words over the band"
 	@echo "make bits CORNER=ff                       each bit alone, both states, 50 ohm"
 	@echo "make wakeup CORNER=tt                     tone through the enable release"
+	@echo "make layout                               the three bit cores drawn in Magic"
+	@echo "make pex                                  states on the extracted cores and schematic"
+	@echo "make layout-png                           pictures of the cores in doc/"
 	@echo "make BENCH CORNER=...                     power powerdown noise p1db stability"
 	@echo "                                          startup mismatch headroom mute"
 	@echo "make optimize-bits                        bit co-optimisation over the switch corners"
@@ -51,6 +55,42 @@ build/netlist/%.spice: xschem/%.sch
 	@test -s $@
 
 # ----------------------------------------------------------------------------
+# Layout of the bit cores: Magic draws them from the kit's device generators
+# ----------------------------------------------------------------------------
+CORES        := bit45_core bit180_core bit90_core
+LAYOUTS      := $(CORES:%=build/layout/%.gds)
+MAGICRC      := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+KLAYOUT_LYP  := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+
+layout: $(LAYOUTS)
+
+$(LAYOUTS) &: layout/cores.tcl
+	@rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/cores.tcl </dev/null
+	@for gds in $(LAYOUTS); do test -s $$gds || { echo "$$gds not written"; exit 1; }; done
+
+# the states bench on the schematic and on the extracted cores, side by side
+pex: netlist layout
+	@mkdir -p build/pex
+	signoff extract $(CONFIG) $(CORES)
+	set -o pipefail; $(SIM) states --corner $(call corner_name,$(CORNER)) $(at_args) --schematic \
+	  --out build/pex/schematic | tee build/pex/schematic.log
+	set -o pipefail; $(SIM) states --corner $(call corner_name,$(CORNER)) $(at_args) \
+	  --out build/pex/extracted | tee build/pex/extracted.log
+	@awk -v corner=$(call corner_name,$(CORNER)) -F'[:,] *' '/^states / { for (i = 2; i <= NF; i++) { split($$i, kv, "="); \
+	    if (FILENAME == ARGV[1]) { names[++n] = kv[1]; schematic[kv[1]] = kv[2] } else extracted[kv[1]] = kv[2] } } \
+	  END { printf "\n%-20s %12s %12s\n", "states, " corner, "schematic", "extracted"; \
+	    for (i = 1; i <= n; i++) printf "%-20s %12s %12s\n", names[i], schematic[names[i]], extracted[names[i]] }' \
+	  build/pex/schematic.log build/pex/extracted.log
+
+# one small picture of each core for the documentation
+layout-png: layout
+	for core in $(CORES); do \
+	  klayout -zz -rd gds=build/layout/$$core.gds -rd png=doc/$$core.png -rd lyp=$(KLAYOUT_LYP) \
+	    -r layout/png.py || exit 1; \
+	done
+
+# ----------------------------------------------------------------------------
 # Sequencer for d_cosim
 # ----------------------------------------------------------------------------
 SEQ_CELLS    := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
@@ -66,10 +106,10 @@ build/rtl/wake_seq.vvp: rtl/wake_seq.sv
 # ----------------------------------------------------------------------------
 # Benches
 # ----------------------------------------------------------------------------
-states bits power powerdown noise p1db stability startup mismatch headroom mute: netlist
+states bits power powerdown noise p1db stability startup mismatch headroom mute: netlist layout
 	$(SIM) $@ --corner $(call corner_name,$(CORNER)) $(at_args)
 
-wakeup: netlist rtl
+wakeup: netlist rtl layout
 	$(SIM) $@ --corner $(call corner_name,$(CORNER)) $(at_args)
 
 # ----------------------------------------------------------------------------
@@ -82,7 +122,7 @@ order datasheet:
 # ----------------------------------------------------------------------------
 # Bit co-optimisation over the switch corners
 # ----------------------------------------------------------------------------
-optimize-bits: netlist
+optimize-bits: netlist layout
 	$(PYTHON) -m indigo_vane.optimize_bits --bit90-amp --json build/optimize_bits/values.json
 
 # ----------------------------------------------------------------------------
@@ -91,7 +131,7 @@ optimize-bits: netlist
 test: netlist rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist rtl
+signoff: netlist rtl layout
 	signoff run $(CONFIG)
 
 clean:
