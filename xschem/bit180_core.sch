@@ -60,17 +60,17 @@ C {lab_pin.sym} 2380 100 0 0 {name=l32 lab=glp2}
 C {lab_pin.sym} 2420 130 0 1 {name=l33 lab=lp_b}
 C {lab_pin.sym} 2420 100 0 1 {name=l34 lab=vss}
 T {20 fingers of 5 um, Ron 9.0 ohm at tt, width co-optimised with the arm} 2470 80 0 0 0.2 0.2 {}
-T {c_hp 1.423 pF in 2 squares facing opposite ways, co-optimised series C of the high-pass PI} 0 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 40 380 0 0 {name=C1 model=cap_mim_m3_1 W=18.71 L=18.71 MF=1 spiceprefix=X}
+T {c_hp 1.341 pF in 2 squares facing opposite ways, trimmed 6 percent under the model optimum for the drawn core's extracted wiring} 0 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 40 380 0 0 {name=C1 model=cap_mim_m3_1 W=18.16 L=18.16 MF=1 spiceprefix=X}
 C {lab_pin.sym} 40 350 0 1 {name=l37 lab=hp_a}
 C {lab_pin.sym} 40 410 0 1 {name=l38 lab=hp_b}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 240 380 0 0 {name=C2 model=cap_mim_m3_1 W=18.71 L=18.71 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 240 380 0 0 {name=C2 model=cap_mim_m3_1 W=18.16 L=18.16 MF=1 spiceprefix=X}
 C {lab_pin.sym} 240 350 0 1 {name=l39 lab=hp_b}
 C {lab_pin.sym} 240 410 0 1 {name=l40 lab=hp_a}
-T {c_lp 1.279 pF a side, co-optimised shunt C of the low-pass PI with its return inductor tuned out} 0 500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 40 620 0 0 {name=C3 model=cap_mim_m3_1 W=25.14 L=25.14 MF=1 spiceprefix=X}
+T {c_lp 1.205 pF a side, trimmed with c_hp on the extracted core, return inductor tuned out} 0 500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 40 620 0 0 {name=C3 model=cap_mim_m3_1 W=24.40 L=24.40 MF=1 spiceprefix=X}
 C {lab_pin.sym} 40 590 0 1 {name=l41 lab=lp_a}
 C {lab_pin.sym} 40 650 0 1 {name=l42 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 240 620 0 0 {name=C4 model=cap_mim_m3_1 W=25.14 L=25.14 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 240 620 0 0 {name=C4 model=cap_mim_m3_1 W=24.40 L=24.40 MF=1 spiceprefix=X}
 C {lab_pin.sym} 240 590 0 1 {name=l43 lab=lp_b}
 C {lab_pin.sym} 240 650 0 1 {name=l44 lab=vss}
