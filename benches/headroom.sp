@@ -15,7 +15,7 @@ ven   en     0  {vdd}
 von   amp_on 0  {vdd}
 
 xbias vdd 0 en ib bias_gen
-xamp  in out vdd 0 ib amp_on gain_stage
+xamp  in out vdd 0 ib amp_on en gain_stage
 
 vsrc  src    0  dc 0 sin(0 {amp} 2.4g)
 rsrc  src in 50

@@ -9,7 +9,7 @@ ven   en     0  {vdd}
 von   amp_on 0  {vdd}
 
 xbias vdd 0 en ib bias_gen
-xamp  in out vdd 0 ib amp_on gain_stage
+xamp  in out vdd 0 ib amp_on en gain_stage
 
 v1    in     0  dc 0 ac 1 portnum 1 z0 50
 v2    out    0  dc 0 ac 0 portnum 2 z0 50

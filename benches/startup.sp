@@ -12,13 +12,13 @@
 vdd1  vdd1   0  pwl(0 0 100n 0 110n {vdd})
 xb1   vdd1 0 vdd1 ib1 bias_gen
 vm1   ib1 ia1 0
-xa1   in1 out1 vdd1 0 ia1 0 gain_stage
+xa1   in1 out1 vdd1 0 ia1 0 vdd1 gain_stage
 
 * supply ramp of 10 us, en tied to the supply
 vdd2  vdd2   0  pwl(0 0 100n 0 10.1u {vdd})
 xb2   vdd2 0 vdd2 ib2 bias_gen
 vm2   ib2 ia2 0
-xa2   in2 out2 vdd2 0 ia2 0 gain_stage
+xa2   in2 out2 vdd2 0 ia2 0 vdd2 gain_stage
 
 * en edge with the supply up
 vdd3  vdd3   0  {vdd}
@@ -26,7 +26,7 @@ ven3  en3s   0  pwl(0 0 100n 0 100.2n {vdd})
 ren3  en3s en3 100
 xb3   vdd3 0 en3 ib3 bias_gen
 vm3   ib3 ia3 0
-xa3   in3 out3 vdd3 0 ia3 0 gain_stage
+xa3   in3 out3 vdd3 0 ia3 0 en3 gain_stage
 
 * en dropped for 40 ns in the middle of the start
 vdd4  vdd4   0  {vdd}
@@ -34,7 +34,7 @@ ven4  en4s   0  pwl(0 0 100n 0 100.2n {vdd} 120n {vdd} 120.2n 0 160n 0 160.2n {v
 ren4  en4s en4 100
 xb4   vdd4 0 en4 ib4 bias_gen
 vm4   ib4 ia4 0
-xa4   in4 out4 vdd4 0 ia4 0 gain_stage
+xa4   in4 out4 vdd4 0 ia4 0 en4 gain_stage
 
 * ----------------------------------------------------------------------------
 * Reference
@@ -42,7 +42,7 @@ xa4   in4 out4 vdd4 0 ia4 0 gain_stage
 vdd5  vdd5   0  {vdd}
 xb5   vdd5 0 vdd5 ib5 bias_gen
 vm5   ib5 ia5 0
-xa5   in5 out5 vdd5 0 ia5 0 gain_stage
+xa5   in5 out5 vdd5 0 ia5 0 vdd5 gain_stage
 .nodeset v(xb5.n1)=0.82 v(xb5.p1)=1.13 v(xb5.n2)={vdd-1.1} v(xb5.x1)=0.22 v(xb5.x2)=0.31
 + v(xb5.ns)=0.08 v(ib5)=1.11 v(xa5.vb)=0.82 v(xa5.xr)=0.22
 

@@ -13,7 +13,7 @@ xbit180 n1   n2   gh180 gl180 vss bit180
 xbit90  n2   n3   gh90  gl90  vss bit90
 
 * gain stage and its bias
-xamp    n3   rfout vdd vss ib amp_on gain_stage
+xamp    n3   rfout vdd vss ib amp_on bias_en gain_stage
 xbias   vdd  vss  bias_en ib bias_gen
 
 * switch gate drivers

@@ -143,4 +143,10 @@ C {capa.sym} 360 1040 0 0 {name=Cw6 m=1 value=1f footprint=1206 device="ceramic 
 C {lab_pin.sym} 360 1010 0 0 {name=l83 lab=enb}
 C {lab_pin.sym} 360 1070 0 0 {name=l84 lab=vss}
 T {estimated wire load} 400 1080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 1040 0 0 {name=M16 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 740 1010 0 0 {name=l85 lab=ib}
+C {lab_pin.sym} 700 1040 0 0 {name=l86 lab=enb}
+C {lab_pin.sym} 740 1070 0 0 {name=l87 lab=vss}
+C {lab_pin.sym} 740 1040 0 0 {name=l88 lab=vss}
+T {off: ib to vss} 760 1080 0 0 0.2 0.2 {}
 T {bias_gen  beta multiplier with start-up and enable} 0 -300 0 0 0.3 0.3 {}

@@ -262,4 +262,44 @@ C {capa.sym} 1800 2080 0 0 {name=Cw17 m=1 value=1f footprint=1206 device="cerami
 C {lab_pin.sym} 1800 2050 0 0 {name=l150 lab=pn}
 C {lab_pin.sym} 1800 2110 0 0 {name=l151 lab=vss}
 T {estimated wire load} 1840 2120 0 0 0.2 0.2 {}
+C {iopin.sym} 720 -200 0 0 {name=p7 lab=en}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2340 0 0 {name=M14 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2370 0 0 {name=l152 lab=enb}
+C {lab_pin.sym} -20 2340 0 0 {name=l153 lab=en}
+C {lab_pin.sym} 20 2310 0 0 {name=l154 lab=vdd}
+C {lab_pin.sym} 20 2340 0 0 {name=l155 lab=vdd}
+T {en inverter} 40 2380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 360 2340 0 0 {name=M15 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 380 2310 0 0 {name=l156 lab=enb}
+C {lab_pin.sym} 340 2340 0 0 {name=l157 lab=en}
+C {lab_pin.sym} 380 2370 0 0 {name=l158 lab=vss}
+C {lab_pin.sym} 380 2340 0 0 {name=l159 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 720 2340 0 0 {name=M16 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 740 2310 0 0 {name=l160 lab=g1}
+C {lab_pin.sym} 700 2340 0 0 {name=l161 lab=enb}
+C {lab_pin.sym} 740 2370 0 0 {name=l162 lab=vss}
+C {lab_pin.sym} 740 2340 0 0 {name=l163 lab=vss}
+T {off: g1 to vss} 760 2380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 2340 0 0 {name=M17 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1100 2310 0 0 {name=l164 lab=vb}
+C {lab_pin.sym} 1060 2340 0 0 {name=l165 lab=enb}
+C {lab_pin.sym} 1100 2370 0 0 {name=l166 lab=vss}
+C {lab_pin.sym} 1100 2340 0 0 {name=l167 lab=vss}
+T {off: vb to vss} 1120 2380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 2340 0 0 {name=M18 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1460 2310 0 0 {name=l168 lab=vcas}
+C {lab_pin.sym} 1420 2340 0 0 {name=l169 lab=enb}
+C {lab_pin.sym} 1460 2370 0 0 {name=l170 lab=vss}
+C {lab_pin.sym} 1460 2340 0 0 {name=l171 lab=vss}
+T {off: vcas to vss} 1480 2380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 2340 0 0 {name=M19 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 2310 0 0 {name=l172 lab=gsk}
+C {lab_pin.sym} 1780 2340 0 0 {name=l173 lab=enb}
+C {lab_pin.sym} 1820 2370 0 0 {name=l174 lab=vss}
+C {lab_pin.sym} 1820 2340 0 0 {name=l175 lab=vss}
+T {off: gsk to vss, so M4 blocks the M6 leakage} 1840 2380 0 0 0.2 0.2 {}
+C {capa.sym} 0 2600 0 0 {name=Cw18 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 0 2570 0 0 {name=l176 lab=enb}
+C {lab_pin.sym} 0 2630 0 0 {name=l177 lab=vss}
+T {estimated wire load} 40 2640 0 0 0.2 0.2 {}
 T {gain_stage  shunt-feedback cascode CS with follower output} 0 -300 0 0 0.3 0.3 {}

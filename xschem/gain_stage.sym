@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-P 4 5 -100 -20 100 -20 100 120 -100 120 -100 -20 {}
+P 4 5 -100 -20 100 -20 100 140 -100 140 -100 -20 {}
 L 7 -120 0 -100 0 {}
 B 5 -122.5 -2.5 -117.5 2.5 {name=in dir=inout}
 T {in} -95 -6 0 0 0.2 0.2 {}
@@ -26,5 +26,8 @@ T {ib} -95 74 0 0 0.2 0.2 {}
 L 7 -120 100 -100 100 {}
 B 5 -122.5 97.5 -117.5 102.5 {name=amp_on dir=inout}
 T {amp_on} -95 94 0 0 0.2 0.2 {}
-T {@symname} -60 130 0 0 0.25 0.25 {}
+L 7 -120 120 -100 120 {}
+B 5 -122.5 117.5 -117.5 122.5 {name=en dir=inout}
+T {en} -95 114 0 0 0.2 0.2 {}
+T {@symname} -60 150 0 0 0.25 0.25 {}
 T {@name} -100 -40 0 0 0.25 0.25 {}
