@@ -5,8 +5,9 @@
 * GHz tone from 50 ohm steps up in 2 dB steps. The margin of a device is
 * Vds - Vdsat from the BSIM operating point, so the deck needs the schematic
 * netlist of gain_stage, which is never extracted. The figure is the least
-* margin of M1 to M4 (CS, cascode, follower, sink) over the quiescent point
-* and every level up to the stage's own input P1dB, interpolated there.
+* margin of M1 to M4 (CS, cascode, follower, sink) and of the bleed devices
+* M7 to M10 over the quiescent point and every level up to the stage's own
+* input P1dB, interpolated there.
 
 .param amp = 0.01
 
@@ -26,22 +27,23 @@ rload out 0 50
 * Quiescent point
 * ----------------------------------------------------------------------------
 op
-let quiet = min(min(@m.xamp.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xamp.xm1.msky130_fd_pr__nfet_01v8[vdsat], @m.xamp.xm2.msky130_fd_pr__nfet_01v8[vds] - @m.xamp.xm2.msky130_fd_pr__nfet_01v8[vdsat]), min(@m.xamp.xm3.msky130_fd_pr__nfet_01v8[vds] - @m.xamp.xm3.msky130_fd_pr__nfet_01v8[vdsat], @m.xamp.xm4.msky130_fd_pr__nfet_01v8[vds] - @m.xamp.xm4.msky130_fd_pr__nfet_01v8[vdsat]))
+let quiet = min(min(min(@m.xamp.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xamp.xm1.msky130_fd_pr__nfet_01v8[vdsat], @m.xamp.xm2.msky130_fd_pr__nfet_01v8[vds] - @m.xamp.xm2.msky130_fd_pr__nfet_01v8[vdsat]), min(@m.xamp.xm3.msky130_fd_pr__nfet_01v8[vds] - @m.xamp.xm3.msky130_fd_pr__nfet_01v8[vdsat], @m.xamp.xm4.msky130_fd_pr__nfet_01v8[vds] - @m.xamp.xm4.msky130_fd_pr__nfet_01v8[vdsat])), min(min(@m.xamp.xm7.msky130_fd_pr__nfet_01v8[vds] - @m.xamp.xm7.msky130_fd_pr__nfet_01v8[vdsat], @m.xamp.xm8.msky130_fd_pr__pfet_01v8[vds] - @m.xamp.xm8.msky130_fd_pr__pfet_01v8[vdsat]), min(@m.xamp.xm9.msky130_fd_pr__pfet_01v8[vds] - @m.xamp.xm9.msky130_fd_pr__pfet_01v8[vdsat], @m.xamp.xm10.msky130_fd_pr__nfet_01v8[vds] - @m.xamp.xm10.msky130_fd_pr__nfet_01v8[vdsat])))
 set quiet = "$&quiet"
 
 * ----------------------------------------------------------------------------
 * Power steps
 * ----------------------------------------------------------------------------
-* Each level runs 30 ns, about two bias time constants, and is judged on its
-* last five cycles. The fundamental comes from a DFT over those cycles.
+* Each level runs 300 ns, past four time constants of the stage's bias, and
+* is judged on its last five cycles. The fundamental comes from a DFT over
+* those cycles.
 set gains = ( )
 set margins = ( )
 foreach dbm -20 -18 -16 -14 -12 -10 -8 -6 -4 -2 0
   let amplitude = sqrt(8 * 50 * 1e-3 * 10 ^ ($dbm / 10))
   alterparam amp = $&amplitude
   reset
-  save v(src) v(out) @m.xamp.xm1.msky130_fd_pr__nfet_01v8[vds] @m.xamp.xm1.msky130_fd_pr__nfet_01v8[vdsat] @m.xamp.xm2.msky130_fd_pr__nfet_01v8[vds] @m.xamp.xm2.msky130_fd_pr__nfet_01v8[vdsat] @m.xamp.xm3.msky130_fd_pr__nfet_01v8[vds] @m.xamp.xm3.msky130_fd_pr__nfet_01v8[vdsat] @m.xamp.xm4.msky130_fd_pr__nfet_01v8[vds] @m.xamp.xm4.msky130_fd_pr__nfet_01v8[vdsat]
-  tran 2p 30n 0 4p
+  save v(src) v(out) @m.xamp.xm1.msky130_fd_pr__nfet_01v8[vds] @m.xamp.xm1.msky130_fd_pr__nfet_01v8[vdsat] @m.xamp.xm2.msky130_fd_pr__nfet_01v8[vds] @m.xamp.xm2.msky130_fd_pr__nfet_01v8[vdsat] @m.xamp.xm3.msky130_fd_pr__nfet_01v8[vds] @m.xamp.xm3.msky130_fd_pr__nfet_01v8[vdsat] @m.xamp.xm4.msky130_fd_pr__nfet_01v8[vds] @m.xamp.xm4.msky130_fd_pr__nfet_01v8[vdsat] @m.xamp.xm7.msky130_fd_pr__nfet_01v8[vds] @m.xamp.xm7.msky130_fd_pr__nfet_01v8[vdsat] @m.xamp.xm8.msky130_fd_pr__pfet_01v8[vds] @m.xamp.xm8.msky130_fd_pr__pfet_01v8[vdsat] @m.xamp.xm9.msky130_fd_pr__pfet_01v8[vds] @m.xamp.xm9.msky130_fd_pr__pfet_01v8[vdsat] @m.xamp.xm10.msky130_fd_pr__nfet_01v8[vds] @m.xamp.xm10.msky130_fd_pr__nfet_01v8[vdsat]
+  tran 2p 300n 0 4p
   let m1_vds = {@m.xamp.xm1.msky130_fd_pr__nfet_01v8[vds]}
   let m1_vdsat = {@m.xamp.xm1.msky130_fd_pr__nfet_01v8[vdsat]}
   let m2_vds = {@m.xamp.xm2.msky130_fd_pr__nfet_01v8[vds]}
@@ -50,9 +52,17 @@ foreach dbm -20 -18 -16 -14 -12 -10 -8 -6 -4 -2 0
   let m3_vdsat = {@m.xamp.xm3.msky130_fd_pr__nfet_01v8[vdsat]}
   let m4_vds = {@m.xamp.xm4.msky130_fd_pr__nfet_01v8[vds]}
   let m4_vdsat = {@m.xamp.xm4.msky130_fd_pr__nfet_01v8[vdsat]}
+  let m7_vds = {@m.xamp.xm7.msky130_fd_pr__nfet_01v8[vds]}
+  let m7_vdsat = {@m.xamp.xm7.msky130_fd_pr__nfet_01v8[vdsat]}
+  let m8_vds = {@m.xamp.xm8.msky130_fd_pr__pfet_01v8[vds]}
+  let m8_vdsat = {@m.xamp.xm8.msky130_fd_pr__pfet_01v8[vdsat]}
+  let m9_vds = {@m.xamp.xm9.msky130_fd_pr__pfet_01v8[vds]}
+  let m9_vdsat = {@m.xamp.xm9.msky130_fd_pr__pfet_01v8[vdsat]}
+  let m10_vds = {@m.xamp.xm10.msky130_fd_pr__nfet_01v8[vds]}
+  let m10_vdsat = {@m.xamp.xm10.msky130_fd_pr__nfet_01v8[vdsat]}
   let out_raw = v(out)
   let src_raw = v(src)
-  linearize out_raw src_raw m1_vds m1_vdsat m2_vds m2_vdsat m3_vds m3_vdsat m4_vds m4_vdsat
+  linearize out_raw src_raw m1_vds m1_vdsat m2_vds m2_vdsat m3_vds m3_vdsat m4_vds m4_vdsat m7_vds m7_vdsat m8_vds m8_vdsat m9_vds m9_vdsat m10_vds m10_vdsat
   let first = length(time) - 1 - floor(5 / 2.4e9 / 2p)
   let last = length(time) - 1
   let phase = 2 * pi * 2.4e9 * time[first,last]
@@ -61,11 +71,16 @@ foreach dbm -20 -18 -16 -14 -12 -10 -8 -6 -4 -2 0
   let out_fund = sqrt(mean(out_wave * cos(phase)) ^ 2 + mean(out_wave * sin(phase)) ^ 2)
   let src_fund = sqrt(mean(src_wave * cos(phase)) ^ 2 + mean(src_wave * sin(phase)) ^ 2)
   let gain_now = 20 * log10(out_fund / src_fund)
-  let d1 = vecmin(m1_vds[first,last] - m1_vdsat[first,last])
-  let d2 = vecmin(m2_vds[first,last] - m2_vdsat[first,last])
-  let d3 = vecmin(m3_vds[first,last] - m3_vdsat[first,last])
-  let d4 = vecmin(m4_vds[first,last] - m4_vdsat[first,last])
-  let margin_now = min(min(d1, d2), min(d3, d4))
+  let d_m1 = vecmin(m1_vds[first,last] - m1_vdsat[first,last])
+  let d_m2 = vecmin(m2_vds[first,last] - m2_vdsat[first,last])
+  let d_m3 = vecmin(m3_vds[first,last] - m3_vdsat[first,last])
+  let d_m4 = vecmin(m4_vds[first,last] - m4_vdsat[first,last])
+  let d_m7 = vecmin(m7_vds[first,last] - m7_vdsat[first,last])
+  let d_m8 = vecmin(m8_vds[first,last] - m8_vdsat[first,last])
+  let d_m9 = vecmin(m9_vds[first,last] - m9_vdsat[first,last])
+  let d_m10 = vecmin(m10_vds[first,last] - m10_vdsat[first,last])
+  let margin_now = min(min(min(d_m1, d_m2), min(d_m3, d_m4)), min(min(d_m7, d_m8), min(d_m9, d_m10)))
+  echo level $dbm dBm: gain $&gain_now dB, margin M1 $&d_m1 M2 $&d_m2 M3 $&d_m3 M4 $&d_m4 M7 $&d_m7 M8 $&d_m8 M9 $&d_m9 M10 $&d_m10
   set gains = ( $gains $&gain_now )
   set margins = ( $margins $&margin_now )
   destroy

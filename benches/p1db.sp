@@ -22,14 +22,16 @@ rload   rfout   0  50
 
 xdut rfin rfout vdd 0 bias_en amp_on d45 d180 d90 indigo_vane
 
-* 30 ns lets the coupling and bias nodes settle; the last 5 ns are 12 whole periods
+* Each level runs 300 ns, past four time constants of the stage's bias, because
+* the bias shifts under a large tone. The last 5 ns are 12 whole periods. A step
+* limit of 8 ps moves the gain by about 0.002 dB against 2 ps.
 .control
 set wr_singlescale
 set wr_vecnames
 foreach level -30 -20 -15 -12 -10 -8 -6 -4 -3 -2 -1 0 1 2 4 6
   alterparam pin_dbm = $level
   reset
-  tran 2p 30n 25n 2p
+  tran 2p 300n 295n 8p
   linearize v(rfsrc) v(rfout)
   wrdata p1db{$level}.txt v(rfsrc) v(rfout)
 end

@@ -3,7 +3,8 @@
 * ============================================================================
 * Four copies of bias_gen, each loaded by a gain_stage as in the macro, see
 * one start case each. A fifth copy, held at the live operating point by a
-* nodeset, gives the reference current. amp_on stays low, as during wake-up.
+* nodeset, gives the reference current and the stage's bias voltages. amp_on
+* stays low, as during wake-up, and each stage takes the enable of its bias.
 
 * ----------------------------------------------------------------------------
 * Start cases
@@ -60,11 +61,16 @@ r5o out5 0 50
 
 .control
 save i(vm1) i(vm2) i(vm3) i(vm4) i(vm5)
+save v(xa1.g1) v(xa1.vb) v(xa2.g1) v(xa2.vb) v(xa3.g1) v(xa3.vb) v(xa4.g1) v(xa4.vb) v(xa5.g1) v(xa5.vb)
 
 * reference from the live state
 op
 let iref = i(vm5)
+let g1ref = v(xa5.g1)
+let vbref = v(xa5.vb)
 set iref = "$&iref"
+set g1ref = "$&g1ref"
+set vbref = "$&vbref"
 
 * Square law with K = 4 gives a core current of 1/(2 kn (W/L) Rs^2), about 34 uA
 * for kn = 270 uA/V^2, W/L = 4/0.15 and Rs = 1.43 kOhm. ib is twice the core
@@ -79,6 +85,8 @@ end
 * leaves a numerical tail of about 1 percent that decays over microseconds.
 tran 0.1n 11u 0 1n
 let iref = $iref
+let g1ref = $g1ref
+let vbref = $vbref
 
 * Figures are taken from vectors, not meas, so the log holds the printed figures only.
 * end currents, at the last point
@@ -99,18 +107,32 @@ while k < 4
   let k = k + 1
 end
 
-* settling into 1 percent of the reference, from the last event of each case
+* The stage's CS gate (g1) and its reference diode (vb) must both lie within
+* 1 percent of their live values; the time counts from the last event of each
+* case. The bias current's own settling is printed beside it.
+let off1 = (abs(v(xa1.g1) / g1ref - 1) gt 0.01) + (abs(v(xa1.vb) / vbref - 1) gt 0.01)
+let off2 = (abs(v(xa2.g1) / g1ref - 1) gt 0.01) + (abs(v(xa2.vb) / vbref - 1) gt 0.01)
+let off3 = (abs(v(xa3.g1) / g1ref - 1) gt 0.01) + (abs(v(xa3.vb) / vbref - 1) gt 0.01)
+let off4 = (abs(v(xa4.g1) / g1ref - 1) gt 0.01) + (abs(v(xa4.vb) / vbref - 1) gt 0.01)
 let settle = vector(4)
-let settle[0] = vecmax((abs(i(vm1) / iref - 1) gt 0.01) * time) - 110n
-let settle[1] = vecmax((abs(i(vm2) / iref - 1) gt 0.01) * time) - 10.1u
-let settle[2] = vecmax((abs(i(vm3) / iref - 1) gt 0.01) * time) - 100n
-let settle[3] = vecmax((abs(i(vm4) / iref - 1) gt 0.01) * time) - 160n
+let settle[0] = vecmax((off1 gt 0) * time) - 110n
+let settle[1] = vecmax((off2 gt 0) * time) - 10.1u
+let settle[2] = vecmax((off3 gt 0) * time) - 100n
+let settle[3] = vecmax((off4 gt 0) * time) - 160n
 let settle_ns = vecmax(settle) * 1e9
+
+let ib_settle = vector(4)
+let ib_settle[0] = vecmax((abs(i(vm1) / iref - 1) gt 0.01) * time) - 110n
+let ib_settle[1] = vecmax((abs(i(vm2) / iref - 1) gt 0.01) * time) - 10.1u
+let ib_settle[2] = vecmax((abs(i(vm3) / iref - 1) gt 0.01) * time) - 100n
+let ib_settle[3] = vecmax((abs(i(vm4) / iref - 1) gt 0.01) * time) - 160n
+let ib_settle_ns = vecmax(ib_settle) * 1e9
 
 let iref_ua = iref * 1e6
 let start_ratio = worst
 echo iref_ua = $&iref_ua
 echo settle_ns = $&settle_ns
+echo ib_settle_ns = $&ib_settle_ns
 echo start_ratio = $&start_ratio
 .endc
 .end

@@ -54,12 +54,12 @@ C {lab_pin.sym} 340 260 0 0 {name=l28 lab=n2}
 C {lab_pin.sym} 380 230 0 0 {name=l29 lab=vdd}
 C {lab_pin.sym} 380 260 0 0 {name=l30 lab=vdd}
 T {mirror diode} 400 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 720 260 0 0 {name=M5 W=240 L=1 nf=48 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 720 260 0 0 {name=M5 W=960 L=1 nf=192 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 290 0 0 {name=l31 lab=ib}
 C {lab_pin.sym} 700 260 0 0 {name=l32 lab=n2}
 C {lab_pin.sym} 740 230 0 0 {name=l33 lab=vdd}
 C {lab_pin.sym} 740 260 0 0 {name=l34 lab=vdd}
-T {ib out, 1:2, 110 uA at tt} 760 300 0 0 0.2 0.2 {}
+T {ib out, 1:8, 440 uA at tt, charges the stage bias in time} 760 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1080 260 0 0 {name=M6 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1100 290 0 0 {name=l35 lab=n2}
 C {lab_pin.sym} 1060 260 0 0 {name=l36 lab=en}

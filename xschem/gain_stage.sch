@@ -75,25 +75,25 @@ C {lab_pin.sym} 0 490 0 0 {name=l37 lab=out}
 C {lab_pin.sym} 0 550 0 0 {name=l38 lab=vss}
 C {lab_pin.sym} -20 520 0 0 {name=l39 lab=vss}
 T {port shunt} 40 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 360 520 0 0 {name=M5 W=8 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 360 520 0 0 {name=M5 W=32 L=0.15 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 490 0 0 {name=l40 lab=xr}
 C {lab_pin.sym} 340 520 0 0 {name=l41 lab=vb}
 C {lab_pin.sym} 380 550 0 0 {name=l42 lab=vss}
 C {lab_pin.sym} 380 520 0 0 {name=l43 lab=vss}
-T {ib diode, density of the bias M1} 400 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 520 0 0 {name=M13 W=8 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {ib diode, density of the bias M1, 1 to 10.6 with M1} 400 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 520 0 0 {name=M13 W=32 L=0.15 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 490 0 0 {name=l44 lab=vb}
 C {lab_pin.sym} 700 520 0 0 {name=l45 lab=ib}
 C {lab_pin.sym} 740 550 0 0 {name=l46 lab=xr}
 C {lab_pin.sym} 740 520 0 0 {name=l47 lab=vss}
 T {replica of M2, so M5 sees the Vds of M1} 760 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1080 520 0 0 {name=R6 W=0.35 L=6.6 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1080 490 0 0 {name=l48 lab=ib}
+C {sky130_fd_pr/res_high_po.sym} 1080 520 0 0 {name=R6 W=1.41 L=2.6 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1080 490 0 0 {name=l48 lab=vm}
 C {lab_pin.sym} 1080 550 0 0 {name=l49 lab=vb}
 C {lab_pin.sym} 1060 520 0 0 {name=l50 lab=vss}
-T {Rc, two in parallel for twice the bias branch current, sets vcas and the Vds of M1} 1120 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1440 520 0 0 {name=R15 W=0.35 L=6.6 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1440 490 0 0 {name=l51 lab=ib}
+T {Rc lower part, vm taps 0.4 of Rc for the bleed cascode} 1120 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1440 520 0 0 {name=R15 W=1.41 L=2.6 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1440 490 0 0 {name=l51 lab=vm}
 C {lab_pin.sym} 1440 550 0 0 {name=l52 lab=vb}
 C {lab_pin.sym} 1420 520 0 0 {name=l53 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 520 0 0 {name=C5 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
@@ -217,12 +217,12 @@ C {capa.sym} 720 1820 0 0 {name=Cw12 m=1 value=4f footprint=1206 device="ceramic
 C {lab_pin.sym} 720 1790 0 0 {name=l123 lab=so}
 C {lab_pin.sym} 720 1850 0 0 {name=l124 lab=vss}
 T {estimated wire load} 760 1860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 1820 0 0 {name=M7 W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 1820 0 0 {name=M7 W=6 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1100 1790 0 0 {name=l125 lab=pn}
 C {lab_pin.sym} 1060 1820 0 0 {name=l126 lab=vb}
 C {lab_pin.sym} 1100 1850 0 0 {name=l127 lab=vss}
 C {lab_pin.sym} 1100 1820 0 0 {name=l128 lab=vss}
-T {bleed reference, half of M5} 1120 1860 0 0 0.2 0.2 {}
+T {bleed reference, an eighth of M5} 1120 1860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1440 1820 0 0 {name=M8 W=8 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1460 1850 0 0 {name=l129 lab=pb}
 C {lab_pin.sym} 1420 1820 0 0 {name=l130 lab=pb}
@@ -252,12 +252,12 @@ C {capa.sym} 1080 2080 0 0 {name=Cw16 m=1 value=3f footprint=1206 device="cerami
 C {lab_pin.sym} 1080 2050 0 0 {name=l144 lab=pg}
 C {lab_pin.sym} 1080 2110 0 0 {name=l145 lab=vss}
 T {estimated wire load} 1120 2120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 2080 0 0 {name=M10 W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 2080 0 0 {name=M10 W=8 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1460 2050 0 0 {name=l146 lab=pb}
-C {lab_pin.sym} 1420 2080 0 0 {name=l147 lab=vcas}
+C {lab_pin.sym} 1420 2080 0 0 {name=l147 lab=vm}
 C {lab_pin.sym} 1460 2110 0 0 {name=l148 lab=pn}
 C {lab_pin.sym} 1460 2080 0 0 {name=l149 lab=vss}
-T {cascode, holds the M7 Vds near that of M5} 1480 2120 0 0 0.2 0.2 {}
+T {bleed cascode, gate on vm so M7 and M10 both fit under the M8 diode at 1.62 V} 1480 2120 0 0 0.2 0.2 {}
 C {capa.sym} 1800 2080 0 0 {name=Cw17 m=1 value=1f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1800 2050 0 0 {name=l150 lab=pn}
 C {lab_pin.sym} 1800 2110 0 0 {name=l151 lab=vss}
@@ -302,4 +302,43 @@ C {capa.sym} 0 2600 0 0 {name=Cw18 m=1 value=2f footprint=1206 device="ceramic c
 C {lab_pin.sym} 0 2570 0 0 {name=l176 lab=enb}
 C {lab_pin.sym} 0 2630 0 0 {name=l177 lab=vss}
 T {estimated wire load} 40 2640 0 0 0.2 0.2 {}
+C {capa.sym} 360 2600 0 0 {name=Cb1 m=1 value=72f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 360 2570 0 0 {name=l178 lab=g1}
+C {lab_pin.sym} 360 2630 0 0 {name=l179 lab=vss}
+T {C1 bottom plate, 4900 um2 at 12.4 aF plus 280 um at 41 aF} 400 2640 0 0 0.2 0.2 {}
+C {capa.sym} 720 2600 0 0 {name=Cb2 m=1 value=22f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 720 2570 0 0 {name=l180 lab=g1}
+C {lab_pin.sym} 720 2630 0 0 {name=l181 lab=vss}
+T {C2 bottom plate, 1296 um2 and 144 um of edge} 760 2640 0 0 0.2 0.2 {}
+C {capa.sym} 1080 2600 0 0 {name=Cb3 m=1 value=14f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1080 2570 0 0 {name=l182 lab=gsf}
+C {lab_pin.sym} 1080 2630 0 0 {name=l183 lab=vss}
+T {C3 bottom plate, 784 um2 and 112 um of edge} 1120 2640 0 0 0.2 0.2 {}
+C {capa.sym} 1440 2600 0 0 {name=Cb4 m=1 value=54f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1440 2570 0 0 {name=l184 lab=out}
+C {lab_pin.sym} 1440 2630 0 0 {name=l185 lab=vss}
+T {C4 bottom plate, 3600 um2 and 240 um of edge} 1480 2640 0 0 0.2 0.2 {}
+C {capa.sym} 1800 2600 0 0 {name=Cb7 m=1 value=8f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1800 2570 0 0 {name=l186 lab=vdd}
+C {lab_pin.sym} 1800 2630 0 0 {name=l187 lab=vss}
+T {C7 bottom plate, 400 um2 and 80 um of edge; C5 and C6 sit on vss} 1840 2640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2860 0 0 {name=M20 W=40 L=0.15 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2830 0 0 {name=l188 lab=g1}
+C {lab_pin.sym} -20 2860 0 0 {name=l189 lab=amp_b}
+C {lab_pin.sym} 20 2890 0 0 {name=l190 lab=vb}
+C {lab_pin.sym} 20 2860 0 0 {name=l191 lab=vss}
+T {muted: shorts R7, so g1 charges from vb during the wake-up wait} 40 2900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 360 2860 0 0 {name=R18 W=1.41 L=4.0 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 360 2830 0 0 {name=l192 lab=ib}
+C {lab_pin.sym} 360 2890 0 0 {name=l193 lab=vm}
+C {lab_pin.sym} 340 2860 0 0 {name=l194 lab=vss}
+T {Rc upper part, with R6, R15 and R19 sets vcas and the Vds of M1} 400 2900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 720 2860 0 0 {name=R19 W=1.41 L=4.0 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 720 2830 0 0 {name=l195 lab=ib}
+C {lab_pin.sym} 720 2890 0 0 {name=l196 lab=vm}
+C {lab_pin.sym} 700 2860 0 0 {name=l197 lab=vss}
+C {capa.sym} 1080 2860 0 0 {name=Cw19 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1080 2830 0 0 {name=l198 lab=vm}
+C {lab_pin.sym} 1080 2890 0 0 {name=l199 lab=vss}
+T {estimated wire load} 1120 2900 0 0 0.2 0.2 {}
 T {gain_stage  shunt-feedback cascode CS with follower output} 0 -300 0 0 0.3 0.3 {}
