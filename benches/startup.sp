@@ -73,9 +73,10 @@ set g1ref = "$&g1ref"
 set vbref = "$&vbref"
 
 * Square law with K = 4 gives a core current of 1/(2 kn (W/L) Rs^2), about 34 uA
-* for kn = 270 uA/V^2, W/L = 4/0.15 and Rs = 1.43 kOhm. ib is twice the core
-* current. A reference under half of that is the dead state, and the run is void.
-let ihand = 68e-6
+* for kn = 270 uA/V^2, W/L = 4/0.15 and Rs = 1.43 kOhm. ib is eight times the
+* core current. A reference under half of that is the dead state, and the run
+* is void.
+let ihand = 272e-6
 if iref < 0.5 * ihand
   echo startup: reference $&iref A is under half the hand value, run void
   quit 1

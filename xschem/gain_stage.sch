@@ -24,7 +24,7 @@ C {lab_pin.sym} 740 -30 0 0 {name=l6 lab=x}
 C {lab_pin.sym} 700 0 0 0 {name=l7 lab=g1}
 C {lab_pin.sym} 740 30 0 0 {name=l8 lab=vss}
 C {lab_pin.sym} 740 0 0 0 {name=l9 lab=vss}
-T {CS, 42 times M5, 4.1 mA at tt} 760 40 0 0 0.2 0.2 {}
+T {CS, 10.6 times M5, 4.2 mA at tt} 760 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1080 0 0 0 {name=M2 W=225 L=0.15 nf=68 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1100 -30 0 0 {name=l10 lab=d}
 C {lab_pin.sym} 1060 0 0 0 {name=l11 lab=vcas}
@@ -104,7 +104,7 @@ C {sky130_fd_pr/res_high_po.sym} 0 780 0 0 {name=R7 W=0.69 L=0.5 model=res_high_
 C {lab_pin.sym} 0 750 0 0 {name=l56 lab=vb}
 C {lab_pin.sym} 0 810 0 0 {name=l57 lab=g1}
 C {lab_pin.sym} -20 780 0 0 {name=l58 lab=vss}
-T {CS gate bias, 19 ns with C1 and C2} 40 820 0 0 0.2 0.2 {}
+T {CS gate bias, 761 ohm with its heads, kept low for the bias time constant} 40 820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 360 780 0 0 {name=R16 W=0.35 L=8 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 360 750 0 0 {name=l59 lab=ib}
 C {lab_pin.sym} 360 810 0 0 {name=l60 lab=vcas}
@@ -217,24 +217,24 @@ C {capa.sym} 720 1820 0 0 {name=Cw12 m=1 value=4f footprint=1206 device="ceramic
 C {lab_pin.sym} 720 1790 0 0 {name=l123 lab=so}
 C {lab_pin.sym} 720 1850 0 0 {name=l124 lab=vss}
 T {estimated wire load} 760 1860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 1820 0 0 {name=M7 W=6 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 1820 0 0 {name=M7 W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1100 1790 0 0 {name=l125 lab=pn}
 C {lab_pin.sym} 1060 1820 0 0 {name=l126 lab=vb}
 C {lab_pin.sym} 1100 1850 0 0 {name=l127 lab=vss}
 C {lab_pin.sym} 1100 1820 0 0 {name=l128 lab=vss}
-T {bleed reference, an eighth of M5} 1120 1860 0 0 0.2 0.2 {}
+T {bleed reference, an eighth of M5, low current keeps the M8 drop small} 1120 1860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1440 1820 0 0 {name=M8 W=8 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1460 1850 0 0 {name=l129 lab=pb}
 C {lab_pin.sym} 1420 1820 0 0 {name=l130 lab=pb}
 C {lab_pin.sym} 1460 1790 0 0 {name=l131 lab=vdd}
 C {lab_pin.sym} 1460 1820 0 0 {name=l132 lab=vdd}
-T {bleed mirror diode, 1 to 28 with M9} 1480 1860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 1820 0 0 {name=M9 W=224 L=0.35 nf=28 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {bleed mirror diode, 1 to 42 with M9} 1480 1860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 1820 0 0 {name=M9 W=336 L=0.35 nf=42 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 1850 0 0 {name=l133 lab=x}
 C {lab_pin.sym} 1780 1820 0 0 {name=l134 lab=pg}
 C {lab_pin.sym} 1820 1790 0 0 {name=l135 lab=vdd}
 C {lab_pin.sym} 1820 1820 0 0 {name=l136 lab=vdd}
-T {bleed into x, 1.3 mA at tt, so RD carries less DC} 1840 1860 0 0 0.2 0.2 {}
+T {bleed into x, 1.7 mA at tt, so RD and M2 carry less DC} 1840 1860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 2080 0 0 {name=R17 W=0.35 L=5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 2050 0 0 {name=l137 lab=pb}
 C {lab_pin.sym} 0 2110 0 0 {name=l138 lab=pg}
@@ -321,13 +321,13 @@ T {C4 bottom plate, 3600 um2 and 240 um of edge} 1480 2640 0 0 0.2 0.2 {}
 C {capa.sym} 1800 2600 0 0 {name=Cb7 m=1 value=8f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1800 2570 0 0 {name=l186 lab=vdd}
 C {lab_pin.sym} 1800 2630 0 0 {name=l187 lab=vss}
-T {C7 bottom plate, 400 um2 and 80 um of edge; C5 and C6 sit on vss} 1840 2640 0 0 0.2 0.2 {}
+T {C7 bottom plate on vdd, 400 um2 and 80 um of edge, C5 and C6 have theirs on vss} 1840 2640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2860 0 0 {name=M20 W=40 L=0.15 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 2830 0 0 {name=l188 lab=g1}
 C {lab_pin.sym} -20 2860 0 0 {name=l189 lab=amp_b}
 C {lab_pin.sym} 20 2890 0 0 {name=l190 lab=vb}
 C {lab_pin.sym} 20 2860 0 0 {name=l191 lab=vss}
-T {muted: shorts R7, so g1 charges from vb during the wake-up wait} 40 2900 0 0 0.2 0.2 {}
+T {muted: shorts R7, so g1 settles from vb during the wake-up wait} 40 2900 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 360 2860 0 0 {name=R18 W=1.41 L=4.0 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 360 2830 0 0 {name=l192 lab=ib}
 C {lab_pin.sym} 360 2890 0 0 {name=l193 lab=vm}
