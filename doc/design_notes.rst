@@ -285,7 +285,7 @@ harmonic is 2.400 GHz) once ready is high. The self-checking bench covers the st
 The wake-up bench releases en twice: 0.5 ns after a clock edge, so that the clock gate waits almost
 a whole period, and about 1.2 ns before one. The table gives the worse release at each corner,
 from ``signoff sim signoff/indigo_vane.toml wakeup --corner CORNER`` on the schematic, before the
-gain stage repairs of sections 15 to 17.
+gain stage repairs of sections 16 to 18.
 
 .. list-table::
    :header-rows: 1
@@ -323,4 +323,133 @@ gain stage repairs of sections 15 to 17.
 
 The row on the time from settled to ready is written as ready after settled, at least 0, because
 signoff fails a figure that meets a lone maximum only by being negative.
+
+15. Bit cores on the extracted layout
+=====================================
+
+The three cores are drawn by ``layout/cores.tcl`` (``make layout``) from the kit's Magic generators and
+signed off in ``signoff/bit45_core.toml``, ``bit180_core.toml`` and ``bit90_core.toml``. Every bench
+of ``signoff/indigo_vane.toml`` and ``signoff/crossings.toml`` simulates their capacitance-only
+extraction, and the schematics lost their estimated wire loads. ``doc/bit*_core.png`` show the cores
+(``make layout-png``).
+
+On the first drawn cores the macro's RMS phase error at ss_hot rose from 2.66 to 5.16 degrees at the
+worse source sign, over the 5 degree limit, and bit180's own step error to 2.65 degrees. Two causes
+were separated by editing the extracted netlists:
+
+- Magic's sky130A extraction counts the metal4-to-metal3 overlap (84 aF/um2) across the whole top
+  plate of each MIM, although the capm between them carries the top plate's potential. This adds
+  about 4 percent to every MIM (56 of the 65 fF between hp_a and hp_b of bit180).
+- The switches' drain and source columns couple the common node to the arm node by 25 fF (bit180,
+  24 fingers) to 40 fF (bit45, 38 fingers), and the routes to the inductor terminals add load.
+
+The signed-off netlist is Magic's as it comes, so the design was trimmed to it. The error of the
+macro sits in the states that set bit180 and grows towards 2.5 GHz, where bit180 sees bit45 and bit90
+rather than 50 ohm. The table gives the MIM sides of bit180 that were tried, with the worst RMS phase
+error of the macro and the worst step error of bit180 alone (``signoff sim signoff/indigo_vane.toml
+states bits`` at the five corners, extracted cores, before the gain stage repairs unless marked).
+
+.. list-table::
+   :header-rows: 1
+
+   * - High-pass / low-pass side (um)
+     - Macro RMS, worst corner (deg)
+     - bit180 step, worst corner (deg)
+   * - 18.71 / 25.14 (model optimum)
+     - 5.16 (ss_hot)
+     - 2.65 (ss_hot)
+   * - 18.53 / 24.90
+     - 4.62 (ss_hot)
+     - 2.07 (ff_cold)
+   * - 18.35 / 24.65
+     - 4.07 (ss_hot)
+     - 2.10 (ff_cold)
+   * - 18.16 / 24.40
+     - 3.59 (ss_hot), 3.80 with the repaired gain stage
+     - 2.04 (ff_cold)
+   * - 18.16 / 24.28, repaired gain stage
+     - 3.36 (ss_hot)
+     - 2.55 (ff_cold)
+   * - 18.16 / 24.90
+     - 5.54 (ss_hot)
+     - 3.61 (ss_hot)
+   * - 18.35 / 24.40
+     - 3.12 (ss_hot)
+     - 3.16 (ff_cold)
+   * - 18.16 / 24.15
+     - 2.66 (ss_hot)
+     - 3.09 (ff_cold)
+
+A bit180 trimmed for its own step in 50 ohm leaves the macro near its limit, and one trimmed for the
+macro alone misses the bit budget by up to 2 degrees. The cores keep 18.16 / 24.40 um, about 6
+percent less capacitance than the model optimum. The macro holds with 1.2 degrees of margin and the
+bit180_phase row misses by 0.04 degrees at ff_cold, where it stays on the open list.
+
+bit45's return loss misses its budgets on the extracted core (-15.46 dB at ss_hot against -16 dB,
+-17.52 dB at tt against -20 dB), mostly from the switches' drain-source wiring. Without that
+coupling its return loss at tt is -18.7 dB, and without any wiring -20.6 dB. Three trims of its MIMs
+were tried: high-pass 20.80 and low-pass 9.50 um gave -15.62 dB at ss_hot, and low-pass 9.20 um gave
+-15.88 dB but a step error of 0.95 degrees at ss_cold against 1.0. The drawn values (21.23 and 9.69
+um) were kept and both rows stay open.
+
+The extracted fingers simulate as separate 5 um devices and lose about 0.2 dB less than the
+schematic's one device of W and nf, so bit180's set-state loss at tt now holds (2.27 dB against 2.5).
+Each analog configuration carries one row on its core alone (``benches/core*.sp``: the bit, its
+driver and 50 ohm ports, both states at both signs of the source's DC level). bit90's row is its
+step error. bit45 and bit180 miss their step budgets in that bench, so their rows are the
+state-to-state imbalance of the same bench, and their step errors are judged by bit45_phase and
+bit180_phase in ``signoff/indigo_vane.toml``.
+
+16. Power-down entry
+====================
+
+When en fell, nothing discharged ib, vb, g1, vcas or gsk. At ff_hot the supply averaged 133 uA from
+0.1 to 1.0 us after the edge and 44 uA from 1.0 to 2.0 us, while the old bench read 0.04 uA from the
+en-low operating point. gain_stage now takes en and makes its own complement (M14, M15), which drives
+nfets M16 to M19 that pull g1, vb, vcas and gsk to vss, and bias_gen pulls ib to vss with M16. amp_on
+is not used for this, because it is low during the wake-up wait and in mute, when the bias must stay
+up. The powerdown bench starts from the active operating point, drops en at 200 ns with a 200 ps edge
+through 100 ohm and amp_on 40 ns later, and averages the supply current from 1.0 to 2.0 us after the
+edge. It reads 0.077 uA at ff_hot (0.083 uA from 0.1 to 1.0 us), from ``signoff sim
+signoff/indigo_vane.toml powerdown --corner ff_hot`` on the schematic gain stage.
+
+17. Settled bias and headroom
+=============================
+
+Read on g1 and vb, the stage's bias took 239 ns to settle at tt. The reference current must first
+charge C1 (9.8 pF) and C2 with its Miller factor of about 11, and then settles with (C1 + C2 (1 + A))
+(R7 + 1/gm5), about 58 ns. A switch across R7 while muted gave 200 ns at tt, ib and its diode twice
+as large 147 ns, three times as large 122 ns at tt and 168 ns at ss_cold, and three times with the
+switch 157 ns at ss_cold. ib is now eight times the reference (bias_gen M5 960/1, 440 uA at tt), M5
+and M13 of the stage are 32 um, and M20 (40 um) shorts R7 while amp_on is low. g1 and vb settle
+within 136 ns at ss_cold (``startup`` bench), and active power is 14.32 mW at tt.
+
+The headroom and p1db benches had read each level after 30 ns. They now run 300 ns a level, and the
+headroom figure includes the bleed devices M7 to M10. Settled, ss_hot_plow fell to -0.086 V, set by
+M10 under vcas and by M2 at the stage's P1dB. M10's gate was moved to vb (M7 then left saturation),
+then to a tap at half of Rc (0.029 V at ss_hot_plow), then to a tap at 0.4 of Rc with a 6 um M7
+(0.068 V there, but 0.020 V at ss_cold_plow). M7 is now back at 4 um with M9 at 336 um, which lowers
+the M8 diode drop, and the least headroom over the five corners and three crossings is 0.066 V at
+ss_hot_plow (``signoff sim signoff/crossings.toml headroom``, schematic gain stage).
+
+18. MIM bottom plates and the stage match
+=========================================
+
+The kit's MIM model has no bottom plate. With 12.4 aF/um2 and 41 aF/um of edge, C1 to C4 of the gain
+stage add 14 to 72 fF (Cb1 to Cb4 in the schematic, with the arithmetic beside each), and the stage's
+S11 fell from -21.7 to -18.5 dB at tt and from -15.4 to -13.2 dB at ss_hot. The input resistance of
+the stage spreads from about 70 ohm at ss_hot to 39 ohm at ff_cold, mostly through gm RD, and the
+plates add about -12 ohm of reactance at g1. Four retunes were tried on a scratch S-parameter deck:
+
+- C1 of 70 to 100 um and C2 of 20 to 52 um, plates flipped: -13.4 / -14.9 dB at ss_hot / ff_cold
+- Rf of 2.6 to 4.1 um: ss_hot and ff_cold move in opposite directions, best -14.3 / -14.4 dB, with a
+  stage S21 of only 4.1 dB at tt
+- M2 of 150 to 400 um, capacitance added at x or d, a 1.41 um port shunt, R7 at 2 kohm: the spread
+  stays or grows
+- feedback from the follower source: -8.3 dB at ss_hot
+
+The values were kept (C1 70, C2 36, Rf 3.5 um), so bit90's optimised load barely moves, and
+stage_s11 and stage_s11_typical stay open. The macro's S11 row holds at every corner. R7 stays at 761
+ohm, because with C1 and the Miller-multiplied C2 it sets the bias time constant. Mute now holds
+1.59 dB of margin at ff_hot_vlow. The unmute spike on rfout was not examined again.
 

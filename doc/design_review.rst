@@ -117,3 +117,71 @@ The table lists each failing case with its severity, its fix and its cover.
        takes the stage out of saturation. The crossings are corners of their own configuration.
      - crossing_headroom and crossing_stability of ``signoff/crossings.toml`` at ss_hot_plow,
        ff_hot_vlow and ss_cold_plow.
+
+3. Findings on the first whole circuit
+======================================
+
+The first whole circuit was read again after it landed, with its netlists, benches and measurement
+scripts, the wake-up waveform and short runs of one bench at one corner on the schematic. The
+findings below were fixed at their cause and no limit was eased. The table lists each failing
+case with its fix and the run or row that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 32 26
+
+   * - ID
+     - Failing case
+     - Fix
+     - Run and cover
+   * - RV-1
+     - A series switch at zero Vds takes its BSIM4 mode from the sign of a 1e-17 V residue. A
+       source DC level of +1 uV or -1 uV moved the macro's RMS phase error from 0.93 to 0.76 or
+       1.37 degrees at tt and from 2.34 to 2.66 or 1.83 degrees at ss_hot (peak 5.14 against 2.74).
+     - The states bench runs every word with the source at +1 uV and -1 uV and prints every
+       switch's Vds for each. The bits bench runs each bit with its ports in all four sign
+       pairings. Both judge the worse case. The bit optimiser holds the worst pairing to its
+       margin.
+     - rms_phase_error, function_corners, amplitude_variation, s11, s22, s21 (states bench, every
+       corner) and the bit rows (bits bench); design notes, section 13.
+   * - RV-2
+     - Nothing discharged ib, vb, g1, vcas or gsk when en fell. At ff_hot the supply averaged 133
+       uA from 0.1 to 1.0 us and 44 uA from 1.0 to 2.0 us after the edge, while the bench read
+       0.04 uA from the en-low operating point.
+     - gain_stage makes the complement of en and pulls g1, vb, vcas and gsk to vss, and bias_gen
+       pulls ib to vss. The powerdown bench starts active and drops en with a real edge.
+     - powerdown_current (powerdown bench at ff_hot, mean from 1.0 to 2.0 us after en falls);
+       design notes, section 16.
+   * - RV-3
+     - ready rose one clock after amp_on, while S21 was still 21.7 dB (tt) to 74.8 dB (ss_cold)
+       below its settled value, and stayed high through the 30 to 47 ns that a word change blanks
+       the output. The bench raised en close to the best phase of the clock.
+     - ready rises six gated cycles (120 ns) after unmute or after the switches take a new word,
+       and falls one cycle before they move. The bench releases en 0.5 ns after a clock edge and
+       about 1.2 ns before one and judges the worse. The switching time is measured.
+     - wakeup, wakeup_ready, wakeup_ready_drop, wakeup_switching and wakeup_ready_time (wakeup
+       bench, every corner); logic_bench with the new ready, a stopped clock and its restart;
+       design notes, section 14.
+   * - RV-4
+     - The headroom and p1db benches read each level after 30 ns, before the bias settled.
+       Settled, the headroom at ss_hot_plow fell to -0.086 V (M10 under vcas, M2 at the stage's
+       P1dB), and bias_settle read the bias generator's current, not g1 and vb (239 ns at tt).
+     - Levels run 300 ns and the headroom figure includes M7 to M10. M10's gate moves to a tap
+       of Rc, ib is eight times the reference, and M20 shorts R7 while muted.
+     - stage_headroom, crossing_headroom (headroom bench, five corners and three crossings),
+       bias_settle on g1 and vb (startup bench); design notes, section 17.
+   * - RV-5
+     - The MIM model has no bottom plate. C1 to C4 of the gain stage add 14 to 72 fF, and the
+       stage's S11 fell to -18.5 dB at tt and -13.2 dB at ss_hot.
+     - Bottom-plate loads on every MIM of the blocks that are not drawn (the drawn cores carry
+       theirs in the extraction), then four retunes of the stage match.
+     - stage_s11 and stage_s11_typical (stability bench), still missed and listed open; s11
+       (states bench) holds; design notes, section 18.
+   * - RV-6
+     - The README's main job, ``make states CORNER=ss VDD=1.62 TEMP=-40``, exited 2 on a fresh
+       clone, because make exported TEMP and iverilog took it as its temporary folder. ``make
+       order`` had no recipe and exited 0.
+     - CORNER, VDD and TEMP are kept out of the recipes' environment, the states bench no longer
+       builds the sequencer, targets not built yet exit 2 with a message, and ``make help`` lists
+       the targets.
+     - ``.ci/run`` runs the main job on its clean clone after the tests.
