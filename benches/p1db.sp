@@ -22,16 +22,23 @@ rload   rfout   0  50
 
 xdut rfin rfout vdd 0 bias_en amp_on d45 d180 d90 indigo_vane
 
-* Each level runs 300 ns, past four time constants of the stage's bias, because
-* the bias shifts under a large tone. The last 5 ns are 12 whole periods. A step
-* limit of 8 ps moves the gain by about 0.002 dB against 2 ps.
+* A large tone shifts the stage's bias, so each level above -20 dBm runs 250 ns,
+* past five time constants of the bias. The two linear levels run 100 ns. The
+* last 5 ns are 12 whole periods.
 .control
 set wr_singlescale
 set wr_vecnames
-foreach level -30 -20 -15 -12 -10 -8 -6 -4 -3 -2 -1 0 1 2 4 6
+foreach level -30 -20
   alterparam pin_dbm = $level
   reset
-  tran 2p 300n 295n 8p
+  tran 2p 100n 95n 10p
+  linearize v(rfsrc) v(rfout)
+  wrdata p1db{$level}.txt v(rfsrc) v(rfout)
+end
+foreach level -12 -10 -8 -6 -4 -3 -2 -1 0 2 4
+  alterparam pin_dbm = $level
+  reset
+  tran 2p 250n 245n 10p
   linearize v(rfsrc) v(rfout)
   wrdata p1db{$level}.txt v(rfsrc) v(rfout)
 end

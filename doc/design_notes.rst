@@ -453,3 +453,14 @@ stage_s11 and stage_s11_typical stay open. The macro's S11 row holds at every co
 ohm, because with C1 and the Miller-multiplied C2 it sets the bias time constant. Mute now holds
 1.59 dB of margin at ff_hot_vlow. The unmute spike on rfout was not examined again.
 
+19. Run time of the compression bench
+=====================================
+
+With 300 ns a level, 16 levels and an 8 ps step limit, the p1db bench on the extracted cores had not
+finished after the 30 minutes that signoff allows a run, at every corner of one whole ``signoff
+run`` while a second run shared the machine. The bench now runs the two linear levels (-30 and -20
+dBm) for 100 ns, where the bias does not move, and eleven levels from -12 to +4 dBm for 250 ns
+each, past five time constants of the settled bias (37 ns at tt and 46 ns at ss_cold), with a 10 ps
+step limit. The five corners took 17.7 minutes on five cores and give -7.83 dBm at tt, -9.00 dBm at ss_cold
+and -4.70 dBm at ff_hot with the extracted cores (``signoff sim signoff/indigo_vane.toml p1db``), so
+the stretch goal of section 12 is still missed at four of five corners.

@@ -32,39 +32,46 @@ Every figure below comes from one `signoff run signoff/indigo_vane.toml` (and
 `signoff run signoff/crossings.toml` for the crossing rows) at the five corners of the
 specification: tt (1.80 V, 27 C), ss_cold and ss_hot (1.62 V, -40 and 105 C, high passives) and
 ff_cold and ff_hot (1.98 V, -40 and 105 C, low passives). The three bit cores are simulated from
-their Magic extraction (capacitance only), the gain stage, bias generator and drivers from their
-schematics; signoff marks such a mix "on the schematic". The Python model is not built yet. The
-worst value is given with the corner where it occurs. Each drawn core also passes its own
-configuration (`signoff/bit*_core.toml`: DRC, LVS, one row on the core alone).
+their Magic extraction (capacitance only), and the gain stage, bias generator and drivers from their
+schematics, which signoff reports as "on the schematic". The Python model is not built yet. The
+states and bits benches give the worse of the two switch modes that the source's DC level sets
+(+1 uV and -1 uV). The worst value is given with the corner where it occurs.
 
-| Figure                                         | Limit          | Worst      | Corner   | Status            |
-|------------------------------------------------|----------------|------------|----------|-------------------|
-| Peak phase error, 8 states, band, typical      | at most 22.5   | 1.56 deg   | tt       | met               |
-| Peak phase error, 8 states, band, every corner | at most 22.5   | 6.82 deg   | ss_hot   | met               |
-| RMS phase error, 8 states, band                | at most 5      | 4.40 deg   | ss_hot   | met (extracted)   |
-| Amplitude variation across states              | at most 1.5    | 0.85 dB    | ss_hot   | met               |
-| S11, every state                               | at most -9.5   | -10.7 dB   | ss_hot   | met (extracted)   |
-| S22, every state                               | at most -9.5   | -14.3 dB   | ff_cold  | met (extracted)   |
-| S21, every state                               | at least -9    | -2.81 dB   | ff_hot   | met               |
-| Wake-up, enable to 0.5 dB and 2 degrees        | at most 500    | 334 ns     | ss_hot   | met               |
-| Power-down current (analog macro alone)        | at most 10     | 0.041 uA   | ff_hot   | met, sequencer open |
-| Active power                                   | at most 15     | 13.85 mW   | tt       | met               |
-| Input P1dB (stretch)                           | at least -5    | -9.63 dBm  | ss_cold  | missed (-8.31 at tt) |
-| Noise figure by .noise (stretch)               | at most 14     | 11.06 dB   | tt       | met               |
-| bit180 mismatch, sigma of 30 samples           | at most 1      | 0.080 deg  | tt       | met               |
-| Gain stage mu, 10 MHz to 20 GHz                | at least 1     | 1.0431     | ss_hot   | met               |
-| Bias start-up ratio                            | 0.95 to 1.05   | 0.99998    | ff_hot   | met               |
-| Sequencer testbench failures, reset unknowns   | 0              | 0, 0       |          | met               |
-| Model against transistors, sequencer flow      |                |            |          | not built yet     |
-| Gain stage headroom over saturation            | at least 0.05  | 0.089 V    | ss_cold  | met               |
-| Gain stage headroom at the three crossings     | at least 0.05  | 0.070 V    | ss_cold_plow | met           |
-| Mute attenuation                               | at least 20    | 20.7 dB    | ss_hot   | met               |
-| Bit return loss, typical budget                | at most -20    | -17.61 dB  | tt       | open (bit45)      |
-| Bit return loss, every corner                  | at most -16    | -15.62 dB  | ss_hot   | open (bit45)      |
-| bit180 step error                              | at most 2      | 2.37 deg   | ss_hot   | open              |
+| Figure                                         | Limit          | Worst      | Corner   | Status              |
+|------------------------------------------------|----------------|------------|----------|---------------------|
+| Peak phase error, 8 states, band, typical      | at most 22.5   | 2.43 deg   | tt       | met                 |
+| Peak phase error, 8 states, band, every corner | at most 22.5   | 6.32 deg   | ss_hot   | met                 |
+| RMS phase error, 8 states, band                | at most 5      | 3.80 deg   | ss_hot   | met, extracted cores |
+| Amplitude variation across states              | at most 1.5    | 0.86 dB    | ss_hot   | met                 |
+| S11, every state                               | at most -9.5   | -10.4 dB   | ss_hot   | met, extracted cores |
+| S22, every state                               | at most -9.5   | -13.7 dB   | ff_cold  | met, extracted cores |
+| S21, every state                               | at least -9    | -2.88 dB   | ff_hot   | met                 |
+| Wake-up, enable to 0.5 dB and 2 degrees        | at most 500    | 336 ns     | ss_hot   | met                 |
+| Power-down current (analog macro alone), 1.0 to 2.0 us after en falls | at most 10 | 0.077 uA | ff_hot | met, sequencer open |
+| Active power                                   | at most 15     | 14.32 mW   | tt       | met                 |
+| Input P1dB (stretch)                           | at least -5    | -9.00 dBm  | ss_cold  | missed (-7.83 at tt) |
+| Noise figure by .noise (stretch)               | at most 14     | 11.22 dB   | tt       | met                 |
+| bit180 mismatch, sigma of 30 samples           | at most 1      | 0.065 deg  | tt       | met                 |
+| Gain stage mu, 10 MHz to 20 GHz                | at least 1     | 1.0431     | ss_hot   | met                 |
+| Bias start-up ratio                            | 0.95 to 1.05   | 0.99998    | ff_hot   | met                 |
+| Sequencer testbench failures, reset unknowns   | 0              | 0, 0       |          | met                 |
+| Model against transistors, sequencer flow      |                |            |          | not built yet       |
+| Time from settled output to ready              | at least 0     | 63.8 ns    | ss_hot   | met                 |
+| Word switching time, to 0.5 dB and 2 degrees   | at most 100    | 52.9 ns    | ss_hot   | met                 |
+| Gain stage headroom over saturation, settled   | at least 0.05  | 0.090 V    | ss_cold  | met                 |
+| Gain stage headroom at the three crossings     | at least 0.05  | 0.066 V    | ss_hot_plow | met              |
+| Gain stage bias settling (g1, vb)              | at most 150    | 136 ns     | ss_cold  | met                 |
+| Mute attenuation                               | at least 20    | 21.2 dB    | ss_hot   | met                 |
+| Gain stage S11, typical and every corner       | -20 and -15    | -18.5, -13.2 dB | tt, ss_hot | open           |
+| Bit return loss, typical and every corner      | -20 and -16    | -17.5, -15.5 dB | tt, ss_hot | open (bit45)   |
+| bit180 step error                              | at most 2      | 2.04 deg   | ff_cold  | open                |
 
-The last group are the project's own rows, taken from the design budgets of the blocks. `signoff/pending` lists every
-open item with its reason, and `doc/design_notes.rst` records the design failures met on the way.
+The rows from the time to ready down are the project's own, taken from the design budgets of the
+blocks. Each drawn core also passes a configuration of its own (`signoff/bit45_core.toml` and the
+two others), with DRC in KLayout and Magic, LVS, and one row on the core alone. `make pex` prints
+the states figures on the schematic and on the extracted cores side by side. `signoff/pending`
+lists every open item with its reason, and `doc/design_notes.rst` records the design failures met on
+the way, with the attempts made on each open row.
 
 ## Setting up
 
