@@ -392,6 +392,11 @@ were tried: high-pass 20.80 and low-pass 9.50 um gave -15.62 dB at ss_hot, and l
 -15.88 dB but a step error of 0.95 degrees at ss_cold against 1.0. The drawn values (21.23 and 9.69
 um) were kept and both rows stay open.
 
+At the three crossings of ``signoff/crossings.toml`` the macro holds on the extracted cores (``signoff
+sim signoff/crossings.toml states bits``, run once outside CI): RMS phase error 1.72, 2.56 and 1.54
+degrees at ss_hot_plow, ff_hot_vlow and ss_cold_plow, S11 at worst -11.8 dB, S21 at least -4.16 dB.
+bit45's return loss reads -14.5 dB at ss_hot_plow there, and the bit step errors hold their budgets.
+
 The extracted fingers simulate as separate 5 um devices and lose about 0.2 dB less than the
 schematic's one device of W and nf, so bit180's set-state loss at tt now holds (2.27 dB against 2.5).
 Each analog configuration carries one row on its core alone (``benches/core*.sp``: the bit, its
