@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 from .bits import BAND_HZ, POINTS, bit_figures
-from .sdata import MeasurementError, print_figure, read_sparameters, run_folder
+from .sdata import MeasurementError, print_figure, read_sparameters, run_folder, worst_of
 
 RESIDUES = ("1e-6", "-1e-6")
 STEPS = (45, 180, 90)
@@ -21,17 +21,17 @@ def read_state(folder, residue, state):
     return frequency, matrix
 
 
+def residue_figures(folder, residue, step):
+    frequency, reference = read_state(folder, residue, 0)
+    other, setting = read_state(folder, residue, 1)
+    if not np.allclose(frequency, other):
+        raise MeasurementError(f"residue {residue}: the states have other frequencies")
+    return bit_figures(frequency, reference, setting, step)
+
+
 def core_figures(folder, step):
     """The worse of the two residue signs for each figure of the bit."""
-    worst = {}
-    for residue in RESIDUES:
-        frequency, reference = read_state(folder, residue, 0)
-        other, setting = read_state(folder, residue, 1)
-        if not np.allclose(frequency, other):
-            raise MeasurementError(f"residue {residue}: the states have other frequencies")
-        for name, value in bit_figures(frequency, reference, setting, step).items():
-            worst[name] = max(worst.get(name, value), value)
-    return worst
+    return worst_of(residue_figures(folder, residue, step) for residue in RESIDUES)
 
 
 def main(argv=None):
