@@ -1,0 +1,688 @@
+# ============================================================================
+# datasheet.py  datasheet and README results from the sign-off runs
+# ============================================================================
+import argparse
+import csv
+import fnmatch
+import math
+import re
+import sys
+from pathlib import Path
+
+from . import runs, states
+from .sdata import MeasurementError
+
+ROOT = Path(__file__).resolve().parent.parent
+MACRO = "indigo_vane"
+RANKING = Path("spec/order/tt/ranking.csv")
+RANKING_HEADER = ["rank", "order", "flips", "rms_phase_err_deg", "amp_var_db", "chosen"]
+RANKING_SHOWN = 5
+README_BEGIN = "<!-- results: made by make datasheet from the last sign-off runs -->"
+README_END = "<!-- end of results -->"
+
+PLOTS = {
+    "phase":      "plot_phase.png",
+    "sparameters": "plot_sparameters.png",
+    "wakeup":     "plot_wakeup.png",
+}
+INDUCTOR_ROLES = {"lhp": "high-pass shunt", "llp": "low-pass series", "lrt": "low-pass return"}
+
+
+# ----------------------------------------------------------------------------
+# Collection
+# ----------------------------------------------------------------------------
+def collect(root=ROOT, signoff=None):
+    """Every configuration's run, with each of its rows and the figures signoff gave them."""
+    root = Path(root)
+    signoff = Path(signoff) if signoff else root / "build" / "signoff"
+    configurations = []
+    for path in runs.configuration_paths(root):
+        configuration = runs.read_configuration(root, path)
+        folder = signoff / configuration["name"]
+        report = runs.read_report(folder / "report.json")
+        figures = runs.read_values(folder / "spec" / "values.csv")
+        verdicts = runs.row_verdicts(report)
+        known = {row["name"]: row for row in configuration["rows"]}
+        for figure in figures:
+            row = known.get(figure["row"])
+            if row is None:
+                raise MeasurementError(f"{folder}/spec/values.csv: row {figure['row']} is not in {path.name}")
+            if figure["unit"] != row.get("unit", ""):
+                raise MeasurementError(f"{folder}/spec/values.csv: row {figure['row']} in {figure['unit']!r}, "
+                                       f"{path.name} gives {row.get('unit', '')!r}")
+        sources = {}
+        for row in configuration["rows"]:
+            row["bench"] = row["figure"].split(".")[0]
+            row["config"] = configuration["name"]
+            row["values"] = [figure for figure in figures if figure["row"] == row["name"]]
+            if row["name"] not in verdicts:
+                raise MeasurementError(f"{folder}/report.json gives no verdict for row {row['name']}")
+            row.update(verdicts[row["name"]])
+            if row["values"]:
+                if row["bench"] not in sources:
+                    cells = {} if row["bench"] in ("order", "flow", "seq") else \
+                        runs.bench_cells(folder / "spec" / row["bench"])
+                    sources[row["bench"]] = runs.source_of(row["bench"], cells)
+                row["source"] = sources[row["bench"]]
+            else:
+                row["source"] = ""
+        configuration.update(report=report, figures=figures, folder=folder,
+                             changed=runs.changed_inputs(root, report))
+        configurations.append(configuration)
+    order = [MACRO, "crossings"] + list(runs.CORES)
+    configurations.sort(key=lambda item: (order.index(item["name"]) if item["name"] in order else len(order),
+                                          item["name"]))
+    if configurations[0]["name"] != MACRO:
+        raise MeasurementError(f"no configuration named {MACRO}")
+    return configurations
+
+
+def row_summary(row):
+    """Least, typical and greatest values with their corners, and the worst of the row."""
+    values = row["values"]
+    if not values:
+        return None
+    least, most = row.get("min"), row.get("max")
+    lowest = min(values, key=lambda figure: figure["value"])
+    highest = max(values, key=lambda figure: figure["value"])
+    at_typical = [figure["value"] for figure in values if figure["corner"] == "tt"]
+    typical = runs.worst(at_typical, least, most) if at_typical else None
+    worst_value = runs.worst([figure["value"] for figure in values], least, most)
+    worst = next(figure for figure in values if figure["value"] == worst_value)
+    return {"lowest": lowest, "typical": typical, "highest": highest, "worst": worst,
+            "corners": sorted({figure["corner"] for figure in values}),
+            "count": len(values)}
+
+
+def typical_figure(configurations, figure):
+    for configuration in configurations:
+        for row in configuration["rows"]:
+            if row["figure"] == figure and row["values"]:
+                return row
+    return None
+
+
+# ----------------------------------------------------------------------------
+# Formatting
+# ----------------------------------------------------------------------------
+def number(value, unit):
+    if unit == "" and value == 0:
+        return "0"
+    return f"{value:#.{5 if unit == '' else 4}g}".rstrip(".")
+
+
+def limit_text(row):
+    least, most = row.get("min"), row.get("max")
+    if least is not None and most is not None:
+        text = f"{least:g} to {most:g}"
+    elif least is not None:
+        text = f"at least {least:g}"
+    else:
+        text = f"at most {most:g}"
+    return text
+
+
+def status_text(row):
+    text = row["verdict"]
+    if row.get("stretch"):
+        text += " (stretch)"
+    if row.get("pending"):
+        text += ", open"
+    return text
+
+
+def with_corner(figure, unit):
+    return f"{number(figure['value'], unit)} ({figure['corner']})"
+
+
+def range_cells(row):
+    """Min, typ and max cells, each naming its corner."""
+    summary = row_summary(row)
+    if summary is None:
+        return ["", "", ""]
+    unit = row.get("unit", "")
+    if summary["corners"] == ["tt"] and summary["count"] == 1:
+        return ["", number(summary["typical"], unit), ""]
+    if len(summary["corners"]) == 1 and summary["count"] == 1:
+        side = 0 if row.get("min") is not None and row.get("max") is None else 2
+        cells = ["", "", ""]
+        cells[side] = with_corner(summary["worst"], unit)
+        return cells
+    typical = number(summary["typical"], unit) if summary["typical"] is not None else ""
+    return [with_corner(summary["lowest"], unit), typical, with_corner(summary["highest"], unit)]
+
+
+def table(header, rows):
+    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
+    lines = ["| " + " | ".join(str(cell).ljust(width) for cell, width in zip(line, widths)) + " |"
+             for line in [header] + rows]
+    lines.insert(1, "|" + "|".join("-" * (width + 2) for width in widths) + "|")
+    return "\n".join(lines)
+
+
+def escape(text):
+    return text.replace("|", "\\|")
+
+
+def characteristics(rows):
+    header = ["Parameter", "Min", "Typ (tt)", "Max", "Limit", "Unit", "Run", "Source", "Status"]
+    body = []
+    for row in rows:
+        body.append([escape(row.get("about", row["name"]))] + range_cells(row)
+                    + [limit_text(row), row.get("unit", ""), f"{row['config']} {row['bench']}",
+                       row["source"] or "no figure", status_text(row)])
+    return table(header, body)
+
+
+# ----------------------------------------------------------------------------
+# Order ranking
+# ----------------------------------------------------------------------------
+def read_ranking(path):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file, although the run gives the order row")
+    with path.open(newline="") as stream:
+        lines = [line for line in csv.reader(stream) if line]
+    if not lines or lines[0] != RANKING_HEADER:
+        raise MeasurementError(f"{path}: header is not {','.join(RANKING_HEADER)}")
+    ranking = []
+    for line_number, fields in enumerate(lines[1:], start=2):
+        try:
+            if len(fields) != len(RANKING_HEADER):
+                raise ValueError("wrong number of fields")
+            entry = {"rank": int(fields[0]), "order": fields[1], "flips": fields[2],
+                     "rms": float(fields[3]), "amp": float(fields[4]), "chosen": int(fields[5])}
+            bits = entry["order"].split("-")
+            if sorted(bits, key=int) != ["45", "90", "180"]:
+                raise ValueError(f"order {entry['order']}")
+            if not re.fullmatch(r"[-f]{3}", entry["flips"]):
+                raise ValueError(f"flips {entry['flips']}")
+            if entry["chosen"] not in (0, 1):
+                raise ValueError(f"chosen {fields[5]}")
+            if not (math.isfinite(entry["rms"]) and math.isfinite(entry["amp"])):
+                raise ValueError("a figure is not finite")
+        except ValueError as error:
+            raise MeasurementError(f"{path}, line {line_number}: {','.join(fields)!r} does not parse ({error})") from None
+        ranking.append(entry)
+    if not ranking:
+        raise MeasurementError(f"{path}: no entries")
+    if sorted(entry["rank"] for entry in ranking) != list(range(1, len(ranking) + 1)):
+        raise MeasurementError(f"{path}: ranks are not 1 to {len(ranking)}")
+    if sum(entry["chosen"] for entry in ranking) != 1:
+        raise MeasurementError(f"{path}: exactly one entry must be chosen")
+    return sorted(ranking, key=lambda entry: entry["rank"])
+
+
+def order_ranking(folder, order_rows):
+    """The order bench's ranking, which must exist once the run gives an order figure."""
+    if not any(row["values"] for row in order_rows):
+        return None
+    return read_ranking(Path(folder) / RANKING)
+
+
+# ----------------------------------------------------------------------------
+# Run details
+# ----------------------------------------------------------------------------
+def first_line(configurations):
+    parts = []
+    for configuration in configurations:
+        report = configuration["report"]
+        stamp = f", {report['stamp']}" if report["stamp"] else ""
+        parts.append(f"{configuration['name']} ({report['verdict']}{stamp}, report {report['digest'][:12]})")
+    stamped = all(configuration["report"]["stamp"] for configuration in configurations)
+    line = ("Generated by `make datasheet` (indigo_vane/datasheet.py) from the last `signoff run` of each "
+            "configuration: " + ", ".join(parts) + ".")
+    if not stamped:
+        line += (" A report that records no time or commit is named by the first digits of its "
+                 "SHA-256 digest.")
+    changed = sorted({name for configuration in configurations for name in configuration["changed"]})
+    if changed:
+        line += (f" The tree has changed since these runs in {len(changed)} of their recorded inputs ("
+                 + ", ".join(changed) + ").")
+    else:
+        line += " Every source input that the reports record is unchanged in this tree."
+    return line
+
+
+def sign_table(folder, corners):
+    """RMS and peak phase error at each sign of the source's DC level."""
+    body = []
+    for corner in corners:
+        run = folder / "spec" / "states" / corner
+        figures = {sign: states.sign_figures(run, sign) for sign in states.SIGNS}
+        body.append([corner] + [f"{figures[sign][name]:.2f}" for name in ("rms_phase_err_deg", "peak_phase_err_deg")
+                                for sign in states.SIGNS])
+    return table(["Corner", "RMS, +1 uV (deg)", "RMS, -1 uV (deg)", "Peak, +1 uV (deg)", "Peak, -1 uV (deg)"],
+                 body)
+
+
+def inductor_table(root):
+    body = []
+    for bit in ("45", "180", "90"):
+        path = Path(root) / "spice" / f"bit{bit}.spice"
+        values = {}
+        for line in path.read_text().splitlines():
+            found = re.match(r"^x(l[a-z]{2})[ab]?\s+\S+\s+\S+\s+ind_q10\s+l=([\d.]+)n\s*$", line)
+            if found:
+                values.setdefault(found.group(1), set()).add(found.group(2))
+        if sorted(values) != sorted(INDUCTOR_ROLES) or any(len(found) != 1 for found in values.values()):
+            raise MeasurementError(f"{path}: the inductor lines are not as expected")
+        body.append([f"bit{bit}"] + [values[role].pop() for role in ("lhp", "llp", "lrt")])
+    return table(["Bit", "High-pass shunt, 2 (nH)", "Low-pass series, 1 (nH)", "Low-pass return, 2 (nH)"], body)
+
+
+def core_table(configurations):
+    body = []
+    for configuration in configurations:
+        if configuration["kind"] != "analog":
+            continue
+        report = configuration["report"]
+        name = configuration["name"]
+        checks = report["checks"]
+
+        def check(key):
+            entry = checks.get(key, {})
+            items = entry.get("items", [])
+            return f"{entry.get('status', 'not run')}: {items[0]['text']}" if items else entry.get("status", "not run")
+        area = report["figures"].get(f"{name}.area_um2")
+        wiring = report["figures"].get(f"{name}.wiring_fF")
+        body.append([name, f"{area:.0f}" if area is not None else "", f"{wiring:.0f}" if wiring is not None else "",
+                     check("drc"), check("lvs")])
+    return table(["Core", "Area (um2)", "Wiring (fF)", "DRC", "LVS"], body)
+
+
+# ----------------------------------------------------------------------------
+# Document
+# ----------------------------------------------------------------------------
+GROUPS = ("specification", "budgets", "logic", "crossings", "cores", "others", "timing", "mismatch", "order")
+SECTION_BENCHES = {"timing": ("wakeup", "powerdown"), "mismatch": ("mismatch",), "order": ("order",),
+                   "logic": ("seq", "flow")}
+
+
+def groups(configurations):
+    """Every row in the group of the datasheet that shows it, in the datasheet's order."""
+    found = {name: [] for name in GROUPS}
+    for configuration in configurations:
+        for row in configuration["rows"]:
+            if configuration["name"] == MACRO:
+                group = next((name for name, benches in SECTION_BENCHES.items() if row["bench"] in benches), None)
+                if group is None:
+                    group = "specification" if row["origin"].endswith(".limits.toml") else "budgets"
+            elif configuration["name"] == "crossings":
+                group = "crossings"
+            elif configuration["kind"] == "analog":
+                group = "cores"
+            else:
+                group = "others"
+            found[group].append(row)
+    return found
+
+
+def write_datasheet(configurations, root=ROOT):
+    macro = configurations[0]
+    rows = [row for configuration in configurations for row in configuration["rows"]]
+    grouped = groups(configurations)
+    specification, budgets, logic = grouped["specification"], grouped["budgets"], grouped["logic"]
+    crossings, cores, others = grouped["crossings"], grouped["cores"], grouped["others"]
+    timing, mismatch, order = grouped["timing"], grouped["mismatch"], grouped["order"]
+
+    rms_row = next(row for row in macro["rows"] if row["figure"] == "states.rms_phase_err_deg")
+    worst_rms = runs.worst_corner(macro["figures"], rms_row["name"], rms_row.get("min"), rms_row.get("max"))
+    wake_row = next(row for row in macro["rows"] if row["figure"] == "wakeup.wake_ns")
+    worst_wake = runs.worst_corner(macro["figures"], wake_row["name"], wake_row.get("min"), wake_row.get("max"))
+
+    def worst_of(figure):
+        row = typical_figure(configurations, figure)
+        if row is None:
+            return None
+        return row_summary(row)["worst"]
+
+    corners = [corner["name"] for corner in macro["corners"]]
+    corner_rows = [[corner["name"], corner["process"], f"{corner['vdd']:.2f}", f"{corner['temp']:g}",
+                    corner.get("res", "typical")] for corner in macro["corners"]]
+    crossing_config = next((item for item in configurations if item["name"] == "crossings"), None)
+
+    text = [first_line(configurations), ""]
+    text += ["# indigo-vane 3-bit phase shifter datasheet", ""]
+
+    # description
+    text += ["## 1. Description", "",
+             "indigo-vane is a 3-bit receive phase shifter macro with 45-degree steps for the beam-steering "
+             "channel of a 2.4 GHz phased-array radio in SKY130. Three passive high-pass/low-pass "
+             "switched-filter bits (45, 180 and 90 degrees, in that order) are each switched by single series "
+             "nfet_01v8 devices whose gates are fed through res_high_po resistors. A resistive shunt-feedback "
+             "cascode gain stage with a source-follower output recovers part of their loss. A beta multiplier "
+             "with its start-up biases the stage, static CMOS drivers set the switch gates, and the wake_seq "
+             "sequencer brings the macro out of power-down and applies the phase word. The inductors are "
+             "lumped parts outside the drawn cores.",
+             "",
+             "```",
+             "             gh45 gl45          gh180 gl180         gh90 gl90",
+             "               |  |               |  |                |  |",
+             " rfin ---[ bit45 ]--- n1 ---[ bit180 ]--- n2 ---[ bit90 ]--- n3 ---[ gain_stage ]--- rfout",
+             "               ^                  ^                   ^              ^     ^ amp_on",
+             "          [ gate_drv ]       [ gate_drv ]        [ gate_drv ]        | ib",
+             "               ^ d45              ^ d180              ^ d90      [ bias_gen ] <- bias_en",
+             "               +------------------+-------------------+------------+",
+             "                                [ wake_seq ]  <- clk rst_n en phase[2:0]   -> ready",
+             "```",
+             "",
+             "State k is the phase word of value k, with bit 2 for 180, bit 1 for 90 and bit 0 for 45 degrees. A "
+             "bit at 0 selects its high-pass (reference) arm and a bit at 1 its low-pass arm, so state k adds 45k "
+             "degrees of insertion phase. The relative phase of state k is the lag of its S21 behind state 0, "
+             "and its phase error is that minus 45k.",
+             "",
+             "The drawn cores hold the switches, gate resistors and MIM capacitors of each bit. Their pictures "
+             "below are drawn by `make layout-png` from the Magic layout.",
+             "",
+             "![bit45 core](bit45_core.png) ![bit180 core](bit180_core.png) ![bit90 core](bit90_core.png)",
+             ""]
+
+    # pins
+    text += ["## 2. Pins", "",
+             "The analog macro indigo_vane has the pins below, in netlist order.",
+             "",
+             table(["Pin", "Direction", "Domain", "Function"], [
+                 ["rfin", "input", "RF", "RF input from the 50 ohm source, DC return to vss through the bit45 inductors"],
+                 ["rfout", "output", "RF", "RF output into the 50 ohm load, MIM coupled"],
+                 ["vdd", "supply", "vdd", "1.62 to 1.98 V"],
+                 ["vss", "supply", "vss", "ground, switch bodies and inductor returns"],
+                 ["bias_en", "input", "vdd logic", "high enables the bias generator and gain stage, low is power-down"],
+                 ["amp_on", "input", "vdd logic", "high unmutes the gain stage, low mutes it"],
+                 ["d45", "input", "vdd logic", "45-degree bit, 1 selects the low-pass arm"],
+                 ["d180", "input", "vdd logic", "180-degree bit, 1 selects the low-pass arm"],
+                 ["d90", "input", "vdd logic", "90-degree bit, 1 selects the low-pass arm"],
+             ]),
+             "",
+             "The sequencer wake_seq drives bias_en, amp_on and the three bit lines of the macro. Its pins are "
+             "listed below.",
+             "",
+             table(["Pin", "Direction", "Domain", "Function"], [
+                 ["clk", "input", "vdd logic", "50 MHz clock, gated inside by en (sky130_fd_sc_hd__dlclkp)"],
+                 ["rst_n", "input", "vdd logic", "asynchronous reset, active low"],
+                 ["en", "input", "vdd logic", "enable, low resets the synchroniser and returns every output to its reset level within two cycles"],
+                 ["phase[2:0]", "input", "vdd logic", "phase word, applied once two successive samples agree"],
+                 ["bias_en", "output", "vdd logic", "to the macro, follows en through a two-flop synchroniser"],
+                 ["amp_on", "output", "vdd logic", "to the macro, rises 12 gated cycles after bias_en"],
+                 ["d45, d180, d90", "output", "vdd logic", "to the macro, state 0 until amp_on rises, then the word"],
+                 ["ready", "output", "vdd logic", "high once the output has settled, low ahead of a word change"],
+             ]),
+             ""]
+
+    # operating conditions
+    text += ["## 3. Operating conditions", "",
+             "Every figure of this datasheet holds over the conditions below.",
+             "",
+             table(["Parameter", "Min", "Typ", "Max", "Unit"], [
+                 ["Supply vdd", "1.62", "1.80", "1.98", "V"],
+                 ["Temperature", "-40", "27", "105", "C"],
+                 ["Source and load impedance", "", "50", "", "ohm"],
+                 ["Band, 21 points", "2.3", "", "2.5", "GHz"],
+                 ["Sequencer clock (50 ohm source, 200 ps edges in the testbenches)", "", "50", "", "MHz"],
+             ]),
+             "",
+             "The figures are taken at the five corners below. Slow corners carry high poly resistance and MIM "
+             "capacitance, fast corners low.",
+             "",
+             table(["Corner", "Process", "vdd (V)", "Temperature (C)", "Passives"], corner_rows),
+             ""]
+
+    # electrical characteristics
+    plot_corners = "tt" if worst_rms == "tt" else f"tt and {worst_rms}"
+    text += ["## 4. Electrical characteristics", "",
+             "Each figure names its sign-off run by configuration and bench, and every minimum and maximum names "
+             "its corner. The benches of the macro configuration and of the crossings simulate the Magic "
+             "extraction of the three bit cores (capacitance only) with the gain stage, bias generator and "
+             "drivers from their schematics. Note that signoff's own table marks these rows as on the "
+             "schematic, because the gain stage, bias and drivers are not drawn. Benches that hold no core "
+             "(stability, startup, headroom) are on the schematic, rows of the order bench come from the Python "
+             "cascade model, and the flow rows from the routed sequencer. The states and bits benches give the "
+             "worse of the two switch modes that the source's DC level sets (section 8.2).",
+             "",
+             "### 4.1 Specification", "",
+             "The rows of the specification are listed below.",
+             "",
+             characteristics(specification),
+             "",
+             f"Figure 1 gives the relative phase and the phase error of the eight states at {plot_corners}, the "
+             "worst corner of the RMS phase error, and Figure 2 their S21, S11 and S22 at the same corners. "
+             "Both are drawn from the states bench at the worse sign of the source's DC level.",
+             "",
+             f"![Figure 1. Relative phase and phase error]({PLOTS['phase']})",
+             "",
+             f"![Figure 2. S-parameters of the eight states]({PLOTS['sparameters']})",
+             "",
+             "### 4.2 Block budgets", "",
+             "The rows below are the project's own, taken from the budgets of the blocks.",
+             "",
+             characteristics(budgets),
+             ""]
+    if logic:
+        text += ["### 4.3 Sequencer logic", "",
+                 "The sequencer's own testbench, its reset test and its flow give the rows below.",
+                 "",
+                 characteristics(logic),
+                 ""]
+    if crossings:
+        crossing_rows = [[corner["name"], corner["process"], f"{corner['vdd']:.2f}", f"{corner['temp']:g}",
+                          corner.get("res", "typical")] for corner in crossing_config["corners"]]
+        text += ["### 4.4 Crossings of the corner ranges", "",
+                 "The crossings configuration runs the gain stage at the corners below, which cross slow or fast "
+                 "transistors with the other passives or supply.",
+                 "",
+                 table(["Corner", "Process", "vdd (V)", "Temperature (C)", "Passives"], crossing_rows),
+                 "",
+                 "Its rows are listed below.",
+                 "",
+                 characteristics(crossings),
+                 ""]
+    if cores:
+        text += ["### 4.5 Drawn cores", "",
+                 "Each drawn core has a configuration of its own, with DRC and LVS on its Magic layout and one "
+                 "row on the core alone, simulated from its extraction. The checks are listed below.",
+                 "",
+                 core_table(configurations),
+                 "",
+                 "The rows on each core alone are listed below.",
+                 "",
+                 characteristics(cores),
+                 ""]
+
+    if others:
+        text += ["### 4.6 Other configurations",
+                 "The rows of the other configurations are listed below.",
+                 "",
+                 characteristics(others),
+                 ""]
+
+    # timing
+    wake = worst_of("wakeup.wake_ns")
+    ready = worst_of("wakeup.ready_ns")
+    switching = worst_of("wakeup.switch_ns")
+    lead = worst_of("wakeup.ready_lead_ns")
+    after = worst_of("wakeup.ready_after_settled_ns")
+    text += ["## 5. Wake-up, power-down and switching", "",
+             "When en rises, the clock gate passes the clock and a two-flop synchroniser raises bias_en. The "
+             "sequencer holds state 0 with amp_on low for 12 gated cycles while the bias settles, then drives "
+             "the latched word onto d45, d180 and d90 and raises amp_on. ready rises six gated cycles (120 ns) "
+             "after unmute or after the switches take a new word, and falls one cycle before they move, so a "
+             "word change while ready pulls ready low for the switching time. A repeated word leaves it high. "
+             "When en falls, every output returns to its reset level within two cycles and the gain stage "
+             "and bias nodes are pulled to their off levels.",
+             ""]
+    if wake and ready and switching and lead and after:
+        text += [f"At the worst corner the output settles {number(wake['value'], 'ns')} ns after en "
+                 f"({wake['corner']}), ready follows {number(ready['value'], 'ns')} ns after en, and a word change "
+                 f"settles within {number(switching['value'], 'ns')} ns ({switching['corner']}). ready falls at "
+                 f"least {number(lead['value'], 'ns')} ns before the output leaves its band and rises at least "
+                 f"{number(after['value'], 'ns')} ns after it has settled.",
+                 ""]
+    text += ["The wake-up testbench releases en twice, 0.5 ns after a clock edge and about 1.2 ns before one, "
+             "and its figures are the worse release. The rows are listed below.",
+             "",
+             characteristics(timing),
+             "",
+             f"Figure 3 shows the wake-up testbench at {worst_wake}, its worst corner for the wake-up time.",
+             "",
+             f"![Figure 3. Wake-up at {worst_wake}]({PLOTS['wakeup']})",
+             ""]
+
+    # mismatch
+    text += ["## 6. Mismatch", "",
+             "The 180-degree bit alone with its driver is simulated at 2.4 GHz with 30 fixed-seed mismatch "
+             "samples at tt. The row below holds the sigma of its differential phase to 1 degree, which is a "
+             "3-sigma of 3 degrees.",
+             "",
+             characteristics(mismatch),
+             ""]
+    sigma = mismatch[0]["values"][0]["value"] if mismatch and mismatch[0]["values"] else None
+    if sigma is not None:
+        text += [f"The 3-sigma of this run is {3 * sigma:.3g} deg.", ""]
+
+    # order
+    text += ["## 7. Bit order", "",
+             "The Python cascade model converts the per-bit S-parameters that ngspice writes at each corner to "
+             "ABCD, cascades every state, and ranks every order and flip of the three bits against the chosen "
+             "one. Its agreement with the transistors is the row below.",
+             "",
+             characteristics(order),
+             ""]
+    ranking = order_ranking(macro["folder"], order)
+    if ranking:
+        shown = ranking[:RANKING_SHOWN] + [entry for entry in ranking[RANKING_SHOWN:] if entry["chosen"]]
+        chosen = next(entry for entry in ranking if entry["chosen"])
+        text += [f"The model ranks {len(ranking)} orders and flips at tt. The first {RANKING_SHOWN} are listed "
+                 "below, with the chosen one, by RMS phase error. A flip (f) marks a bit taken the other way "
+                 "round, and a dash one taken as drawn.",
+                 "",
+                 table(["Rank", "Order", "Flips", "RMS phase error (deg)", "Amplitude variation (dB)", "Chosen"],
+                       [[entry["rank"], entry["order"], entry["flips"], f"{entry['rms']:.2f}", f"{entry['amp']:.2f}",
+                         "yes" if entry["chosen"] else ""] for entry in shown]),
+                 "",
+                 f"The chosen order {chosen['order']} ({chosen['flips']}) ranks {chosen['rank']} of {len(ranking)}.",
+                 ""]
+    else:
+        text += ["The order bench gave no figure in this sign-off run, so no ranking is given.", ""]
+
+    # application notes
+    text += ["## 8. Application notes", "",
+             "### 8.1 Clock stop after ready", "",
+             "The 48th harmonic of the 50 MHz clock falls at 2.400 GHz, in the middle of the band. Every output "
+             "of the sequencer holds with the clock stopped, so a system can stop the clock once ready is high "
+             "and restart it before the next word change. The sequencer's self-checking testbench covers the "
+             "stop and the restart.",
+             "",
+             "### 8.2 DC level of the source", "",
+             "A series switch at zero drain-source voltage takes one of two BSIM4 modes by the sign of its DC "
+             "residue, and the two modes differ by about 30 percent in Cgs and Cgd. A DC level at rfin sets the "
+             "mode of every switch in the chain. The states and bits testbenches run with the source at +1 uV "
+             "and at -1 uV, and every figure of this datasheet is the worse of the two. The table gives both "
+             "from the states bench of this sign-off run.",
+             "",
+             sign_table(macro["folder"], corners),
+             "",
+             "### 8.3 Off-chip inductors", "",
+             "The inductors of the bits are lumped parts outside the drawn cores, simulated as an inductance in "
+             "series with the resistance that gives a Q of 10 at 2.4 GHz. The model has no self-resonance, so "
+             "parts must be chosen to resonate well above the band, and the large low-pass return inductors "
+             "need the most care. The values are listed below.",
+             "",
+             inductor_table(root),
+             ""]
+
+    # open items
+    pending = runs.read_pending(Path(root) / "signoff" / "pending")
+    unmet, parts, covered = [], [], set()
+
+    def worst_text(row):
+        summary = row_summary(row)
+        if summary is None:
+            return "no figure"
+        unit = row.get("unit", "")
+        return f"{number(summary['worst']['value'], unit)} {unit} ({summary['worst']['corner']})".replace("  ", " ")
+
+    for key, reason in pending:
+        if ":" not in key:
+            parts.append([key, escape(reason)])
+            continue
+        matched = [row for row in rows if fnmatch.fnmatchcase(f"{row['config']}:spec:{row['name']}", key)]
+        for row in matched:
+            covered.add(id(row))
+            unmet.append([f"{row['config']}:{row['name']}", worst_text(row), limit_text(row), escape(reason)])
+        if not matched:
+            unmet.append([key, "", "", escape(reason)])
+    for row in rows:
+        if row["verdict"] == "missed" and id(row) not in covered:
+            unmet.append([f"{row['config']}:{row['name']}", worst_text(row), limit_text(row),
+                          "missed" + (" (stretch)" if row.get("stretch") else "") + ", not in the list of open items"])
+    silent = [[f"{row['config']}:{row['name']}", escape(row["text"])] for row in rows if not row["values"]]
+    text += ["## 9. Open items", "",
+             "The rows below are not met in this sign-off, or their part is not built yet. Each gives its worst "
+             "figure from this run and the reason recorded in the project's list of open items.",
+             "",
+             table(["Row", "Figure", "Limit", "Reason"], unmet),
+             "",
+             "The parts and stretch goals below are open as well.",
+             "",
+             table(["Item", "Reason"], parts),
+             ""]
+    if silent:
+        text += ["The rows below gave no figure in these runs, for the reason that signoff gives.",
+                 "",
+                 table(["Row", "Reason"], silent),
+                 ""]
+    text += [
+             "## 10. Plots", "",
+             "Figures 1 to 3 are drawn by `make plots` (indigo_vane/plots.py) from the run folders of the same "
+             "sign-off run, which `make datasheet` runs first.",
+             ""]
+    return "\n".join(text)
+
+
+def results_table(configurations):
+    """README table: every row, its worst figure and corner, its run and source."""
+    body = []
+    grouped = groups(configurations)
+    for group in GROUPS:
+        for row in grouped[group]:
+            summary = row_summary(row)
+            unit = row.get("unit", "")
+            worst = f"{number(summary['worst']['value'], unit)} {unit}".strip() if summary else ""
+            corner = summary["worst"]["corner"] if summary else ""
+            body.append([escape(row.get("about", row["name"])), limit_text(row), worst, corner,
+                         f"{row['config']} {row['bench']}", row["source"] or "no figure", status_text(row)])
+    return table(["Figure", "Limit", "Worst", "Corner", "Run", "Source", "Status"], body)
+
+
+def update_readme(path, configurations):
+    path = Path(path)
+    text = path.read_text()
+    if text.count(README_BEGIN) != 1 or text.count(README_END) != 1:
+        raise MeasurementError(f"{path}: the results markers are missing or repeated")
+    head, rest = text.split(README_BEGIN)
+    _, tail = rest.split(README_END)
+    path.write_text(head + README_BEGIN + "\n" + first_line(configurations) + "\n\n"
+                    + results_table(configurations) + "\n" + README_END + tail)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m indigo_vane.datasheet")
+    parser.add_argument("--signoff", default=None, help="sign-off output folder (build/signoff)")
+    parser.add_argument("--out", default=str(ROOT / "doc" / "datasheet.md"))
+    parser.add_argument("--readme", default=str(ROOT / "README.md"))
+    arguments = parser.parse_args(argv)
+    try:
+        configurations = collect(ROOT, arguments.signoff)
+        text = write_datasheet(configurations, ROOT)
+        Path(arguments.out).write_text(text)
+        if arguments.readme:
+            update_readme(arguments.readme, configurations)
+    except MeasurementError as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    print(f"datasheet: wrote {arguments.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
