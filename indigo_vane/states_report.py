@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
+from . import runs
 from .phase import phase_errors
 from .sdata import MeasurementError, db
 from .states import SIGNS, read_states
@@ -87,6 +88,7 @@ def write_touchstone(path, frequency, matrix, comments):
 
 def write_states(folder, out, label):
     sign, rms = worse_sign(folder)
+    source = runs.source_of("states", runs.bench_cells(Path(folder).parent))
     other = next(candidate for candidate in SIGNS if candidate != sign)
     frequency, matrices = read_states(folder, sign)
     out = Path(out)
@@ -98,6 +100,7 @@ def write_states(folder, out, label):
             f"indigo_vane_state{state}.s2p  phase word {state}, states bench at {label}",
             f"source DC level {SOURCE_LEVEL[sign]} ({sign}), the sign with the larger RMS phase error "
             f"({rms[sign]:.4g} deg against {rms[other]:.4g} deg at {SOURCE_LEVEL[other]})",
+            f"simulated with {source}",
             f"written by make states from {folder}",
         ])
         written.append(path)

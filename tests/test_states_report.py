@@ -1,6 +1,8 @@
 # ============================================================================
 # test_states_report.py  worst points and Touchstone files of the states
 # ============================================================================
+import shutil
+
 import numpy as np
 import pytest
 import skrf
@@ -68,9 +70,10 @@ def test_missing_state_fails(tmp_path):
 # ----------------------------------------------------------------------------
 # Touchstone
 # ----------------------------------------------------------------------------
-def test_touchstone_reads_back(tmp_path):
+def test_touchstone_reads_back(tmp_path, cases):
     run = tmp_path / "spec" / "states" / "tt"
     run.mkdir(parents=True)
+    shutil.copy(cases / "datasheet_project/runs/indigo_vane/spec/states/tt/cells.spice", run)
     error = np.zeros((8, 21))
     error[3] = 2.0
     write_sign(run, "neg", lagging_states(error_deg=error))
@@ -85,6 +88,7 @@ def test_touchstone_reads_back(tmp_path):
     assert np.allclose(network.s[:, 1, 1], 0.05, atol=1e-8)
     text = (tmp_path / "indigo_vane_state3.s2p").read_text()
     assert "-1 uV (neg)" in text.splitlines()[1]
+    assert "extracted bit cores" in text.splitlines()[2]
 
 
 def test_no_run_folder_fails(tmp_path):
