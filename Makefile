@@ -21,16 +21,19 @@ unexport CORNER VDD TEMP
 corner_name   = $(if $(filter ss ff,$(1)),$(1)_cold,$(1))
 at_args       = $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 SIM           = signoff sim $(CONFIG)
+CONFIGS      := $(filter-out %.limits,$(basename $(notdir $(wildcard signoff/*.toml))))
+STATES_OUT    = build/states/$(call corner_name,$(CORNER))$(if $(VDD),_vdd$(VDD))$(if $(TEMP),_temp$(TEMP))
 
 .PHONY: all help netlist rtl layout pex layout-png states bits order wakeup power \
         powerdown noise p1db stability startup mismatch headroom mute optimize-bits \
-        datasheet test signoff clean
+        datasheet plots test signoff clean
 
 all: netlist rtl layout
 
 help:
 	@echo "make all                                  netlists and the sequencer build"
-	@echo "make states CORNER=ss VDD=1.62 TEMP=-40   eight phase words over the band"
+	@echo "make states CORNER=ss VDD=1.62 TEMP=-40   eight phase words over the band, worst points,"
+	@echo "                                          Touchstone files in build/states/CORNER/"
 	@echo "make bits CORNER=ff                       each bit alone, both states, 50 ohm"
 	@echo "make wakeup CORNER=tt                     tone through the enable release"
 	@echo "make layout                               the three bit cores drawn in Magic"
@@ -39,8 +42,11 @@ help:
 	@echo "make BENCH CORNER=...                     power powerdown noise p1db stability"
 	@echo "                                          startup mismatch headroom mute"
 	@echo "make optimize-bits                        bit co-optimisation over the switch corners"
+	@echo "make datasheet                            plots, doc/datasheet.md and the README results"
+	@echo "                                          from build/signoff/ (runs make signoff if absent)"
+	@echo "make plots                                doc/plot_*.png from the last sign-off run"
 	@echo "make test                                 measurement tests and sequencer bench"
-	@echo "make signoff                              signoff run of the macro"
+	@echo "make signoff                              signoff run of every configuration"
 	@echo "CORNER is tt, ss, ff (cold) or a full corner name; VDD and TEMP override it."
 
 # ----------------------------------------------------------------------------
@@ -106,16 +112,43 @@ build/rtl/wake_seq.vvp: rtl/wake_seq.sv
 # ----------------------------------------------------------------------------
 # Benches
 # ----------------------------------------------------------------------------
-states bits power powerdown noise p1db stability startup mismatch headroom mute: netlist layout
+bits power powerdown noise p1db stability startup mismatch headroom mute: netlist layout
 	$(SIM) $@ --corner $(call corner_name,$(CORNER)) $(at_args)
+
+# the bench's figures, then its worst points and one Touchstone file a state
+states: netlist layout
+	$(SIM) states --corner $(call corner_name,$(CORNER)) $(at_args) -j 2 --out $(STATES_OUT)
+	$(PYTHON) -m indigo_vane.states_report $(STATES_OUT) --label $(notdir $(STATES_OUT))
 
 wakeup: netlist rtl layout
 	$(SIM) $@ --corner $(call corner_name,$(CORNER)) $(at_args)
 
 # ----------------------------------------------------------------------------
+# Datasheet from the last sign-off run of each configuration
+# ----------------------------------------------------------------------------
+# A fresh clone has no sign-off output, so the whole sign-off runs first; that
+# takes about an hour. A configuration whose verdict is FAIL still gets its
+# figures into the datasheet, whose first line gives every verdict.
+datasheet:
+	@for config in $(CONFIGS); do \
+	  test -s build/signoff/$$config/report.json || { \
+	    echo "make datasheet: build/signoff/$$config has no sign-off output, running make signoff first"; \
+	    $(MAKE) --no-print-directory signoff; break; }; \
+	done
+	@for config in $(CONFIGS); do \
+	  test -s build/signoff/$$config/report.json || \
+	    { echo "make datasheet: signoff run signoff/$$config.toml left no report" >&2; exit 1; }; \
+	done
+	$(PYTHON) -m indigo_vane.plots
+	$(PYTHON) -m indigo_vane.datasheet
+
+plots:
+	$(PYTHON) -m indigo_vane.plots
+
+# ----------------------------------------------------------------------------
 # Parts not built yet
 # ----------------------------------------------------------------------------
-order datasheet:
+order:
 	@echo "make $@: not built yet (signoff/pending lists it)" >&2
 	@exit 2
 
@@ -131,8 +164,12 @@ optimize-bits: netlist layout
 test: netlist rtl
 	$(PYTHON) -m pytest -q tests
 
+# every configuration runs, and the target fails if any verdict is FAIL
 signoff: netlist rtl layout
-	signoff run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do \
+	  echo "=== signoff run signoff/$$config.toml"; \
+	  signoff run signoff/$$config.toml || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build
