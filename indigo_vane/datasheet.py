@@ -467,8 +467,8 @@ def write_datasheet(configurations, root=ROOT):
         crossing_rows = [[corner["name"], corner["process"], f"{corner['vdd']:.2f}", f"{corner['temp']:g}",
                           corner.get("res", "typical")] for corner in crossing_config["corners"]]
         text += ["### 4.4 Crossings of the corner ranges", "",
-                 "The crossings configuration runs the gain stage at the corners below, which cross slow or fast "
-                 "transistors with the other passives or supply.",
+                 "The crossings configuration runs the gain stage at the corners below, which pair slow "
+                 "transistors with low passives and fast transistors with a low supply.",
                  "",
                  table(["Corner", "Process", "vdd (V)", "Temperature (C)", "Passives"], crossing_rows),
                  "",
@@ -512,10 +512,15 @@ def write_datasheet(configurations, root=ROOT):
              ""]
     if wake and ready and switching and lead and after:
         text += [f"At the worst corner the output settles {number(wake['value'], 'ns')} ns after en "
-                 f"({wake['corner']}), ready follows {number(ready['value'], 'ns')} ns after en, and a word change "
+                 f"({wake['corner']}), ready rises {number(ready['value'], 'ns')} ns after en, and a word change "
                  f"settles within {number(switching['value'], 'ns')} ns ({switching['corner']}). ready falls at "
                  f"least {number(lead['value'], 'ns')} ns before the output leaves its band and rises at least "
                  f"{number(after['value'], 'ns')} ns after it has settled.",
+                 ""]
+    pending_keys = [key for key, _ in runs.read_pending(Path(root) / "signoff" / "pending")]
+    if "sequencer_in_power_benches" in pending_keys:
+        text += ["The power and powerdown testbenches still hold the analog macro alone, without the sequencer's "
+                 "gate-level netlist, so the power-down current below leaves out the sequencer (section 9).",
                  ""]
     text += ["The wake-up testbench releases en twice, 0.5 ns after a clock edge and about 1.2 ns before one, "
              "and its figures are the worse release. The rows are listed below.",
