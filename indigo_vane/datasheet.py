@@ -10,6 +10,7 @@ import sys
 from pathlib import Path
 
 from . import runs, states
+from .runs import join_words
 from .sdata import MeasurementError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -429,14 +430,18 @@ def write_datasheet(configurations, root=ROOT):
 
     # electrical characteristics
     plot_corners = "tt" if worst_rms == "tt" else f"tt and {worst_rms}"
+    schematic_benches = sorted({row["bench"] for row in rows if row["source"].startswith("schematic")})
+    crossing_note = ", as are all rows of the crossings" if crossings and all(
+        row["source"].startswith("schematic") for row in crossings if row["values"]) else ""
     text += ["## 4. Electrical characteristics", "",
              "Each figure names its sign-off run by configuration and bench, and every minimum and maximum names "
-             "its corner. The benches of the macro configuration and of the crossings simulate the Magic "
-             "extraction of the three bit cores (capacitance only) with the gain stage, bias generator and "
-             "drivers from their schematics. Note that signoff's own table marks these rows as on the "
-             "schematic, because the gain stage, bias and drivers are not drawn. Benches that hold no core "
-             "(stability, startup, headroom) are on the schematic, rows of the order bench come from the Python "
-             "cascade model, and the flow rows from the routed sequencer. The states and bits benches give the "
+             "its corner. The Source column gives the netlists that each bench simulated, as its run folder lists "
+             "them. Every bench that holds the bit cores simulates their Magic extraction (capacitance only), "
+             "with the gain stage, bias generator and drivers from their schematics. Note that signoff's own "
+             "table marks these rows as on the schematic, although the cores in them are extracted. Benches "
+             f"that hold no core ({join_words(schematic_benches)}) are on the schematic{crossing_note}. Rows of "
+             "the order bench come from the Python cascade model, and the flow rows from the routed sequencer. "
+             "The states and bits benches give the "
              "worse of the two switch modes that the source's DC level sets (section 8.2).",
              "",
              "### 4.1 Specification", "",

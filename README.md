@@ -30,10 +30,10 @@ phase.
 
 The table below follows the datasheet, with the same rows and the worst figure
 of each, the corner where it occurs, the sign-off run (configuration and bench) and what that bench
-simulated. The benches of the macro and of the crossings simulate the three bit cores from their
-Magic extraction (capacitance only), and the gain stage, bias generator and drivers from their
-schematics, although signoff's own table calls every such row "on the schematic". Benches that hold
-no core are on the schematic. The states and bits benches give the worse of the two switch modes
+simulated. Every bench that holds the three bit cores simulates their Magic extraction (capacitance
+only) with the gain stage, bias generator and drivers from their schematics, although signoff's own
+table calls every such row "on the schematic". Benches that hold no core, which include both benches
+of the crossings, are on the schematic. The states and bits benches give the worse of the two switch modes
 that the source's DC level sets (+1 uV and -1 uV). `make datasheet` writes the table and its first
 line from the last `signoff run` of each configuration.
 

@@ -76,7 +76,7 @@ The figures are taken at the five corners below. Slow corners carry high poly re
 
 ## 4. Electrical characteristics
 
-Each figure names its sign-off run by configuration and bench, and every minimum and maximum names its corner. The benches of the macro configuration and of the crossings simulate the Magic extraction of the three bit cores (capacitance only) with the gain stage, bias generator and drivers from their schematics. Note that signoff's own table marks these rows as on the schematic, because the gain stage, bias and drivers are not drawn. Benches that hold no core (stability, startup, headroom) are on the schematic, rows of the order bench come from the Python cascade model, and the flow rows from the routed sequencer. The states and bits benches give the worse of the two switch modes that the source's DC level sets (section 8.2).
+Each figure names its sign-off run by configuration and bench, and every minimum and maximum names its corner. The Source column gives the netlists that each bench simulated, as its run folder lists them. Every bench that holds the bit cores simulates their Magic extraction (capacitance only), with the gain stage, bias generator and drivers from their schematics. Note that signoff's own table marks these rows as on the schematic, although the cores in them are extracted. Benches that hold no core (headroom, stability and startup) are on the schematic, as are all rows of the crossings. Rows of the order bench come from the Python cascade model, and the flow rows from the routed sequencer. The states and bits benches give the worse of the two switch modes that the source's DC level sets (section 8.2).
 
 ### 4.1 Specification
 
