@@ -22,9 +22,9 @@ README_BEGIN = "<!-- results: made by make datasheet from the last sign-off runs
 README_END = "<!-- end of results -->"
 
 PLOTS = {
-    "phase":      "plot_phase.png",
+    "phase":       "plot_phase.png",
     "sparameters": "plot_sparameters.png",
-    "wakeup":     "plot_wakeup.png",
+    "wakeup":      "plot_wakeup.png",
 }
 INDUCTOR_ROLES = {"lhp": "high-pass shunt", "llp": "low-pass series", "lrt": "low-pass return"}
 
@@ -95,7 +95,7 @@ def row_summary(row):
             "count": len(values)}
 
 
-def typical_figure(configurations, figure):
+def row_with_figure(configurations, figure):
     for configuration in configurations:
         for row in configuration["rows"]:
             if row["figure"] == figure and row["values"]:
@@ -333,7 +333,7 @@ def write_datasheet(configurations, root=ROOT):
     worst_wake = runs.worst_corner(macro["figures"], wake_row["name"], wake_row.get("min"), wake_row.get("max"))
 
     def worst_of(figure):
-        row = typical_figure(configurations, figure)
+        row = row_with_figure(configurations, figure)
         if row is None:
             return None
         return row_summary(row)["worst"]
