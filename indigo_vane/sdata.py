@@ -54,14 +54,20 @@ def read_wrdata(path, names, complex_values=True):
     return table[:, 0], vectors
 
 
-def read_sparameters(path):
-    """Frequency and the 2x2 S-matrix per point from a wrdata of s_1_1 s_2_1 s_1_2 s_2_2."""
-    frequency, vectors = read_wrdata(path, ["s_1_1", "s_2_1", "s_1_2", "s_2_2"])
+def read_sparameters(path, ports=(1, 2)):
+    """Frequency and the 2x2 S-matrix per point from a wrdata of s_1_1 s_2_1 s_1_2 s_2_2.
+
+    ports names the two ports of a deck with more than one block, for example (3, 4) for a wrdata
+    of s_3_3 s_4_3 s_3_4 s_4_4.
+    """
+    first, second = ports
+    names = [f"s_{first}_{first}", f"s_{second}_{first}", f"s_{first}_{second}", f"s_{second}_{second}"]
+    frequency, vectors = read_wrdata(path, names)
     matrix = np.empty((len(frequency), 2, 2), dtype=complex)
-    matrix[:, 0, 0] = vectors["s_1_1"]
-    matrix[:, 1, 0] = vectors["s_2_1"]
-    matrix[:, 0, 1] = vectors["s_1_2"]
-    matrix[:, 1, 1] = vectors["s_2_2"]
+    matrix[:, 0, 0] = vectors[names[0]]
+    matrix[:, 1, 0] = vectors[names[1]]
+    matrix[:, 0, 1] = vectors[names[2]]
+    matrix[:, 1, 1] = vectors[names[3]]
     return frequency, matrix
 
 

@@ -9,8 +9,10 @@ import pytest
 CASES = Path(__file__).parent / "cases"
 
 
-def write_sparameters(path, frequency, s11, s21, s12, s22):
-    rows = [" frequency s_1_1 s_1_1 s_2_1 s_2_1 s_1_2 s_1_2 s_2_2 s_2_2"]
+def write_sparameters(path, frequency, s11, s21, s12, s22, ports=(1, 2)):
+    first, second = ports
+    names = [f"s_{first}_{first}", f"s_{second}_{first}", f"s_{first}_{second}", f"s_{second}_{second}"]
+    rows = [" frequency " + " ".join(f"{name} {name}" for name in names)]
     for index, point in enumerate(frequency):
         values = [point]
         for vector in (s11, s21, s12, s22):
