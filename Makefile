@@ -32,6 +32,7 @@ help:
 	@echo "make all                                  netlists and the sequencer build"
 	@echo "make states CORNER=ss VDD=1.62 TEMP=-40   eight phase words over the band"
 	@echo "make bits CORNER=ff                       each bit alone, both states, 50 ohm"
+	@echo "make order CORNER=ss_hot                  cascade model over every bit order and flip"
 	@echo "make wakeup CORNER=tt                     tone through the enable release"
 	@echo "make layout                               the three bit cores drawn in Magic"
 	@echo "make pex                                  states on the extracted cores and schematic"
@@ -112,10 +113,18 @@ states bits power powerdown noise p1db stability startup mismatch headroom mute:
 wakeup: netlist rtl layout
 	$(SIM) $@ --corner $(call corner_name,$(CORNER)) $(at_args)
 
+# the cascade model against the macro, and its ranking of bit orders and flips
+order: netlist layout
+	rm -rf build/order/$(call corner_name,$(CORNER))
+	$(SIM) order --corner $(call corner_name,$(CORNER)) $(at_args) --out build/order/$(call corner_name,$(CORNER))
+	@for ranking in build/order/$(call corner_name,$(CORNER))/spec/order/*/ranking.csv; do \
+	  echo; echo "$$ranking"; column -t -s, "$$ranking"; \
+	done
+
 # ----------------------------------------------------------------------------
 # Parts not built yet
 # ----------------------------------------------------------------------------
-order datasheet:
+datasheet:
 	@echo "make $@: not built yet (signoff/pending lists it)" >&2
 	@exit 2
 
