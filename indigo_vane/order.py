@@ -52,23 +52,33 @@ def simulate(folder, name):
             raise MeasurementError(f"{deck.name} ran past {TIMEOUT_S} s") from None
     if result.returncode != 0:
         raise MeasurementError(f"{deck.name}: ngspice exit status {result.returncode}, log in {log}")
-    failures = [line.strip() for line in log.read_text().splitlines() if FAILURE.search(line)]
+    check_log(log)
+
+
+def check_log(log):
+    failures = [line.strip() for line in Path(log).read_text().splitlines() if FAILURE.search(line)]
     if failures:
-        raise MeasurementError(f"{deck.name}: {failures[0]}")
+        raise MeasurementError(f"{Path(log).name}: {failures[0]}")
 
 
 # ----------------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------------
+def agreement(model_by_sign, chain_by_sign):
+    """Larger difference of RMS phase error between model and transistors over the source signs.
+
+    Every switch of the macro follows the source's sign, so each sign is compared on its own.
+    """
+    return max(abs(model_by_sign[sign]["rms_phase_err_deg"] - chain_by_sign[sign]["rms_phase_err_deg"])
+               for sign in model.MODES)
+
+
 def bench_figures(folder):
     """Model and transistor figures, the agreement between them and the ranking."""
     blocks = model.read_blocks(folder)
     model_by_sign = {sign: model.sign_figures(blocks, sign) for sign in model.MODES}
     chain_by_sign = {sign: states.sign_figures(folder, sign) for sign in model.MODES}
-
-    # every switch of the macro follows the source's sign, so each sign is compared on its own
-    agree = max(abs(model_by_sign[sign]["rms_phase_err_deg"] - chain_by_sign[sign]["rms_phase_err_deg"])
-                for sign in model.MODES)
+    agree = agreement(model_by_sign, chain_by_sign)
 
     worst = model.modes_worst(blocks)
     rows = model.rank_all(blocks)
