@@ -469,3 +469,160 @@ each, past five time constants of the settled bias (37 ns at tt and 46 ns at ss_
 step limit. The five corners took 17.7 minutes on five cores and give -7.83 dBm at tt, -9.00 dBm at ss_cold
 and -4.70 dBm at ff_hot with the extracted cores (``signoff sim signoff/indigo_vane.toml p1db``), so
 the stretch goal of section 12 is still missed at four of five corners.
+
+20. Cascade model and bit order
+===============================
+
+The Python model (``indigo_vane/model.py``) cascades the bits and the gain stage from their own
+S-parameters. Each two-port is converted to its ABCD matrix at 50 ohm, the matrices of the eight
+states are multiplied in the macro's order (bit45, bit180, bit90, gain stage), and the product is
+converted back. The figures are those of the states bench, taken by the same code. The model also
+ranks the 48 arrangements of the bits (six orders, each bit either way round) by RMS phase error,
+with amplitude variation deciding between errors that agree to 0.001 degree. A flipped bit has its
+ports swapped.
+
+The order bench (``signoff sim signoff/indigo_vane.toml order``, or ``make order``) is a command
+bench that runs two ngspice decks at the corner it is given. The first holds each bit alone with its
+driver between 50 ohm ports, in both states, with its DC level of +1 uV or -1 uV fed at the input
+port and the output port at 0 V, then fed at the output port for the flipped arrangements. The same
+deck holds the gain stage alone with its bias_gen. The second deck is the macro's eight words at a
+source DC level of +1 uV and -1 uV, as in the states bench. In the macro every switch changes sign
+with the source, so the model is compared with the transistors at each sign on its own, with every
+bit in the mode of that sign. agree_deg is the larger over the two signs of the difference in RMS
+phase error between model and transistors. rms_modes_worst_deg is the model's worst RMS phase error
+over the eight combinations of the three bits' modes, and the project row model_rms_modes holds it
+to the specification's 5 degrees. The ranking goes to ``ranking.csv`` in the run folder.
+
+The first bench fed every bit with both ports at the same DC level, as the bits bench does. At tt
+the model then read 0.976 and 0.967 degrees at the two signs against 0.740 and 1.269 degrees on the
+transistors, an agreement of 0.30 degrees. The ``switch vds`` lines of the two decks showed the
+cause. In the macro the DC level flows from the input of each bit to its output, so the output
+switch of an on low-pass arm sits at the opposite sign to its input switch, while with both ports at
+one level the two switches take the same sign. With the DC level fed at the input alone, every
+switch of bit45 takes the sign that it has in the macro, and the agreement at tt became 0.015
+degrees. The signs of the switches further down the macro rest on residues of 1e-24 V and below,
+which the bits alone do not reproduce. The remaining difference was not traced further.
+
+The table gives the figures at the five corners, from ``signoff sim signoff/indigo_vane.toml order
+--corner CORNER``. They come from the model and from the transistors with the three bit cores as
+extracted (capacitance only) and the gain stage, bias generator and drivers as schematics. The RMS
+phase errors are at the worse source sign.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model RMS (deg)
+     - Transistors RMS (deg)
+     - agree_deg
+     - Worst over modes (deg)
+     - Model amplitude variation (dB)
+     - Rank of 45-180-90
+   * - tt
+     - 1.254
+     - 1.269
+     - 0.015
+     - 1.254
+     - 0.387
+     - 12
+   * - ss_cold
+     - 2.169
+     - 2.188
+     - 0.019
+     - 2.169
+     - 0.661
+     - 31
+   * - ss_hot
+     - 3.804
+     - 3.801
+     - 0.043
+     - 3.804
+     - 0.851
+     - 22
+   * - ff_cold
+     - 1.272
+     - 1.267
+     - 0.015
+     - 1.272
+     - 0.398
+     - 4
+   * - ff_hot
+     - 2.168
+     - 2.202
+     - 0.034
+     - 2.168
+     - 0.421
+     - 29
+
+The model's worst S11 and S22 agree with the transistors within 0.02 dB, and its least S21 within
+0.005 dB, at every corner. The bench takes 40 to 50 s a corner (42 s at tt, 49 s at ss_hot), most
+of it the two loads of the kit's models.
+
+The order of the bits, rather than their flips, sets the ranking. The cores are symmetric end to
+end, so a flip moves the RMS phase error by less than 0.01 degree. The best arrangement changes
+with the corner, and the order of the specification comes first only at ff_cold, with bit90 turned
+round. The table gives the best arrangement of each run and its RMS phase error.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Best arrangement
+     - RMS (deg)
+     - 45-180-90 (deg)
+   * - tt
+     - 90-45-180, flips f-f
+     - 1.222
+     - 1.254
+   * - ss_cold
+     - 180-45-90, flips --f
+     - 1.512
+     - 2.169
+   * - ss_hot
+     - 180-90-45, flips --f
+     - 1.950
+     - 3.804
+   * - ff_cold
+     - 45-180-90, flips --f
+     - 1.267
+     - 1.272
+   * - ff_hot
+     - 90-45-180, flips fff
+     - 1.673
+     - 2.168
+
+Over the five corners the order 180-90-45 would keep the RMS phase error under 2.50 degrees, against
+3.80 degrees for the order of the specification. The error at ss_hot sits in the states that set
+bit180 (section 15), and in that order bit180 faces the 50 ohm source. The bits keep the
+specification's order.
+
+The planted fault ``bit180_inductor_digits`` enters bit180's low-pass series inductor as 3.72 nH in
+place of 3.27 nH. bit180's step grows from about 178.5 to 186 degrees at tt. The table gives the
+model's worst RMS phase error over the modes with the fault, from the order runs of ``signoff run
+signoff/indigo_vane.toml --only faults -j 2`` on the patched copy. model_rms_modes fails at every
+corner, while the model still agrees with the transistors within 0.03 degrees.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Without the fault (deg)
+     - With the fault (deg)
+   * - tt
+     - 1.254
+     - 6.866
+   * - ss_cold
+     - 2.169
+     - 9.633
+   * - ss_hot
+     - 3.804
+     - 11.463
+   * - ff_cold
+     - 1.272
+     - 5.080
+   * - ff_hot
+     - 2.168
+     - 6.517
+
+That run was stopped once these five runs had finished, because its clean reference reruns every
+row of the configuration, so the faults check itself has not given its verdict.
