@@ -13,6 +13,7 @@ from .sdata import MeasurementError, print_figure, run_folder, worst_of
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ("order_blocks", "order_chain")
+OUTPUTS = ("bit*_state*.txt", "stage.txt", "state*_*.txt", "ranking.csv")
 TIMEOUT_S = 1500
 
 # ngspice reports a failed analysis in its log and can still exit 0
@@ -39,6 +40,13 @@ def write_deck(folder, name):
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     return deck
+
+
+def clear_outputs(folder):
+    """Remove what an earlier run left, so that every figure comes from this run's decks."""
+    for pattern in OUTPUTS:
+        for path in Path(folder).glob(pattern):
+            path.unlink()
 
 
 def simulate(folder, name):
@@ -99,6 +107,7 @@ def main():
     start = time.monotonic()
     try:
         folder = run_folder()
+        clear_outputs(folder)
         for name in DECKS:
             simulate(folder, name)
         figures, rows = bench_figures(folder)

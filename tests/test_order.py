@@ -79,6 +79,14 @@ def test_failed_log_fails(tmp_path, line):
         order.check_log(log)
 
 
+def test_earlier_outputs_are_cleared(tmp_path):
+    write_blocks(tmp_path, ideal_blocks())
+    write_chain(tmp_path, "pos", 0.0)
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    order.clear_outputs(tmp_path)
+    assert [path.name for path in tmp_path.iterdir()] == ["cells.spice"]
+
+
 def test_missing_header_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
