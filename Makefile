@@ -22,21 +22,23 @@ corner_name   = $(if $(filter ss ff,$(1)),$(1)_cold,$(1))
 at_args       = $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 SIM           = signoff sim $(CONFIG)
 
-.PHONY: all help netlist rtl layout pex layout-png states bits order wakeup power \
+.PHONY: all help netlist rtl flow layout pex layout-png states bits order wakeup power \
         powerdown noise p1db stability startup mismatch headroom mute optimize-bits \
         datasheet test signoff clean
 
-all: netlist rtl layout
+all: netlist rtl layout flow
 
 help:
-	@echo "make all                                  netlists and the sequencer build"
+	@echo "make all                                  netlists, cores and the sequencer builds"
+	@echo "make flow                                 sequencer through ORFS, then to SPICE"
 	@echo "make states CORNER=ss VDD=1.62 TEMP=-40   eight phase words over the band"
 	@echo "make bits CORNER=ff                       each bit alone, both states, 50 ohm"
 	@echo "make wakeup CORNER=tt                     tone through the enable release"
 	@echo "make layout                               the three bit cores drawn in Magic"
 	@echo "make pex                                  states on the extracted cores and schematic"
 	@echo "make layout-png                           pictures of the cores in doc/"
-	@echo "make BENCH CORNER=...                     power powerdown noise p1db stability"
+	@echo "make power, make powerdown CORNER=...     macro and gate-level sequencer"
+	@echo "make BENCH CORNER=...                     noise p1db stability"
 	@echo "                                          startup mismatch headroom mute"
 	@echo "make optimize-bits                        bit co-optimisation over the switch corners"
 	@echo "make test                                 measurement tests and sequencer bench"
@@ -104,9 +106,29 @@ build/rtl/wake_seq.vvp: rtl/wake_seq.sv
 	iverilog $(SEQ_FLAGS) -o $@ $< $(SEQ_CELLS)/primitives.v $(SEQ_CELLS)/sky130_fd_sc_hd.v
 
 # ----------------------------------------------------------------------------
+# Sequencer through the stock OpenROAD flow, then on the kit's cells
+# ----------------------------------------------------------------------------
+FLOW_DIR     := build/flow
+FLOW_VERILOG := $(FLOW_DIR)/results/sky130hd/wake_seq/base/6_final.v
+SEQ_SPICE    := $(FLOW_DIR)/wake_seq.spice
+KIT_CELLS    := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+flow: $(SEQ_SPICE)
+
+$(FLOW_VERILOG): rtl/wake_seq.sv flow/config.mk flow/constraint.sdc flow/corner_slack.tcl flow/run.sh \
+                 indigo_vane/flow_report.py
+	SIGNOFF_DIR= bash flow/run.sh
+
+$(SEQ_SPICE): $(FLOW_VERILOG) indigo_vane/gate_netlist.py
+	$(PYTHON) -m indigo_vane.gate_netlist $< $(KIT_CELLS) $@
+
+# ----------------------------------------------------------------------------
 # Benches
 # ----------------------------------------------------------------------------
-states bits power powerdown noise p1db stability startup mismatch headroom mute: netlist layout
+states bits noise p1db stability startup mismatch headroom mute: netlist layout
+	$(SIM) $@ --corner $(call corner_name,$(CORNER)) $(at_args)
+
+power powerdown: netlist layout flow
 	$(SIM) $@ --corner $(call corner_name,$(CORNER)) $(at_args)
 
 wakeup: netlist rtl layout
