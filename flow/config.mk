@@ -24,6 +24,7 @@ export SETUP_SLACK_MARGIN = 0.1
 # ----------------------------------------------------------------------------
 # Floorplan
 # ----------------------------------------------------------------------------
+# core edges on the unithd site grid (0.46 by 2.72 um)
 export DIE_AREA           = 0 0 60 60
 export CORE_AREA          = 5.52 5.44 54.74 54.4
 export PLACE_DENSITY      = 0.5

@@ -18,7 +18,6 @@ mkdir -p "$work"
 rm -rf "$work/results" "$work/reports" "$work/logs" "$work/objects"
 export SEQ_ROOT=$root
 export TMPDIR=/tmp
-export TERM=${TERM:-xterm}
 if ! env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make -C "$work" -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$here/config.mk" \
         WORK_HOME="$work" FLOW_HOME="$FLOW_HOME" NUM_CORES=2 > "$work/flow.log" 2>&1; then
     tail -n 40 "$work/flow.log" >&2
@@ -29,4 +28,5 @@ fi
 # ----------------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------------
+cd "$root"
 python3 -m indigo_vane.flow_report "$work"
