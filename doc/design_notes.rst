@@ -469,3 +469,122 @@ each, past five time constants of the settled bias (37 ns at tt and 46 ns at ss_
 step limit. The five corners took 17.7 minutes on five cores and give -7.83 dBm at tt, -9.00 dBm at ss_cold
 and -4.70 dBm at ff_hot with the extracted cores (``signoff sim signoff/indigo_vane.toml p1db``), so
 the stretch goal of section 12 is still missed at four of five corners.
+
+20. Sequencer through the OpenROAD flow and in the power benches
+================================================================
+
+The sequencer is taken through the stock OpenROAD-flow-scripts flow on sky130hd by ``flow/run.sh``,
+which runs it in build/flow (``make flow``) or afresh in the flow bench's own folder. Its
+constraints clock it at 50 MHz with a 5 percent derate, early and late. phase comes from registers
+of the system on the same clock, so it carries an input delay of 6 ns (0 ns for hold), and the
+outputs carry 4 ns (0 ns for hold) and 15 fF, the gate drivers' and enables' inputs with their wire.
+en and rst_n are asynchronous, so they keep a 20 ns bound and no hold check. The table gives the
+flow's settings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Value
+   * - SYNTH_HDL_FRONTEND
+     - slang
+   * - CORNERS
+     - slow fast
+   * - SLOW_LIB_FILES, FAST_LIB_FILES
+     - ss_100C_1v60, ff_n40C_1v95 of sky130_fd_sc_hd
+   * - HOLD_SLACK_MARGIN, SETUP_SLACK_MARGIN
+     - 0.1 ns, 0.1 ns
+   * - DIE_AREA, CORE_AREA
+     - 60 x 60 um, 49.2 x 49.0 um
+   * - PLACE_DENSITY
+     - 0.5
+   * - MAX_REPAIR_ANTENNAS_ITER_DRT
+     - 5
+   * - NUM_CORES
+     - 2
+
+Of the flow settings that the sign-off tool's notes on closing give, the two corners with their
+Liberty files and a hold margin are used. Its port budgets at the mean clock arrival are not, because
+the flow bench takes the flow's own slack and the block is not timed again by signoff. A hook after
+the final report (``flow/corner_slack.tcl``) writes the worst slack of every path group at each
+corner, and ``indigo_vane/flow_report.py`` takes the worse corner of each, and adds the detailed
+router's DRC violations to the nets that fail the last antenna check. The table gives the figures of
+``signoff sim signoff/indigo_vane.toml flow --out build/so_flow``, which took 70 to 85 s in two
+runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow
+     - fast
+     - Row
+   * - Worst setup slack (ns)
+     - 11.617
+     - 13.144
+     - at least 0
+   * - Worst hold slack (ns)
+     - 0.641
+     - 0.161
+     - at least 0
+   * - Route violations
+     - 0
+     -
+     - 0
+
+The routed block holds 117 logic cells, 30 taps and 191 fills, in 1433 um2 of cells. Among the
+logic cells are 26 flops, the clock gate, three clock buffers and a dummy clock load, a buffer at
+every port but clk, and two hold delay cells on each phase bit, which the fast corner needs with a
+hold input delay of 0 ns. The clock port reaches only the clock gate, and the tree is built behind
+it.
+
+``indigo_vane/gate_netlist.py`` writes the routed netlist (6_final.v) as the subcircuit wake_seq,
+with ports clk rst_n en ph2 ph1 ph0 bias_en amp_on d45 d180 d90 ready vdd vss, every cell's VPWR and
+VPB on vdd and VGND and VNB on vss, and an include of the kit's transistor-level cell netlists
+(sky130_fd_sc_hd). It is listed as a cell of the models configuration with its netlist, so the
+power and powerdown benches simulate the kit's cells without the routed wires. Both benches drive
+clk at 50 MHz through 50 ohm with 200 ps edges, and rst_n, en and the word through 50 ohm with 200 ps
+edges, and the sequencer drives bias_en, amp_on and the three word lines of the macro and 15 fF on
+ready. The sequencer has a supply of its own, and each figure is the sum of both supplies. The table
+gives the figures of ``signoff sim signoff/indigo_vane.toml power --corner tt --out build/so_power``
+and ``signoff sim signoff/indigo_vane.toml powerdown --corner ff_hot --out build/so_powerdown``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Macro
+     - Sequencer
+     - Total
+     - Limit
+     - Run time
+   * - Active power, 600 to 800 ns, word 0
+     - tt
+     - 14.32 mW
+     - 0.053 mW
+     - 14.38 mW
+     - 15 mW
+     - 4.9 min
+   * - Power-down current, 1.0 to 2.0 us after en falls, word 5
+     - ff_hot
+     - 0.089 uA
+     - 0.60 uA
+     - 0.69 uA
+     - 10 uA
+     - 3.6 min
+
+In the power bench en rises at 100.5 ns, bias_en follows at 125 ns, amp_on at 367 ns and ready at
+486 ns (385 ns after en), and the macro's current settles at about 8 mA within 40 ns of unmute. The
+sequencer draws a spike of about 1.8 mA at every rising clock edge once the gate opens. In the
+powerdown bench en falls at 600.5 ns with the clock running, bias_en, amp_on and ready fall within
+1 ns, and the macro's current falls below 0.1 uA within about 300 ns. The sequencer's current is then
+the clock gate's latch at each edge and leakage (0.54 to 0.72 uA over single periods). A rerun of
+the powerdown deck outside signoff with a 0.2 ns step limit in place of 2 ns read 0.57 uA for the
+sequencer and the same 0.089 uA for the macro, and took 9.2 minutes, so the bench's figure is about
+6 percent high.
+
+The first power bench averaged from 500 to 700 ns, which began only 14 ns after ready. The window
+now starts at 600 ns, and a ready later than 580 ns voids the run. No failure of the sequencer's
+logic or of the macro was met with the gate-level netlist. The wake-up bench keeps the sequencer in
+d_cosim.

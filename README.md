@@ -47,15 +47,17 @@ states and bits benches give the worse of the two switch modes that the source's
 | S22, every state                               | at most -9.5   | -13.7 dB   | ff_cold  | met, extracted cores |
 | S21, every state                               | at least -9    | -2.88 dB   | ff_hot   | met                 |
 | Wake-up, enable to 0.5 dB and 2 degrees        | at most 500    | 336 ns     | ss_hot   | met                 |
-| Power-down current (analog macro alone), 1.0 to 2.0 us after en falls | at most 10 | 0.077 uA | ff_hot | met, sequencer open |
-| Active power                                   | at most 15     | 14.32 mW   | tt       | met                 |
+| Power-down current, macro and sequencer, 1.0 to 2.0 us after en falls | at most 10 | 0.69 uA | ff_hot | met                 |
+| Active power, macro and sequencer              | at most 15     | 14.38 mW   | tt       | met                 |
 | Input P1dB (stretch)                           | at least -5    | -9.00 dBm  | ss_cold  | missed (-7.83 at tt) |
 | Noise figure by .noise (stretch)               | at most 14     | 11.22 dB   | tt       | met                 |
 | bit180 mismatch, sigma of 30 samples           | at most 1      | 0.065 deg  | tt       | met                 |
 | Gain stage mu, 10 MHz to 20 GHz                | at least 1     | 1.0431     | ss_hot   | met                 |
 | Bias start-up ratio                            | 0.95 to 1.05   | 0.99998    | ff_hot   | met                 |
 | Sequencer testbench failures, reset unknowns   | 0              | 0, 0       |          | met                 |
-| Model against transistors, sequencer flow      |                |            |          | not built yet       |
+| Model against transistors                      |                |            |          | not built yet       |
+| Sequencer after routing: setup, hold slack     | at least 0     | 11.62, 0.161 ns | slow, fast | met            |
+| Sequencer after routing: route violations      | 0              | 0          |          | met                 |
 | Time from settled output to ready              | at least 0     | 63.8 ns    | ss_hot   | met                 |
 | Word switching time, to 0.5 dB and 2 degrees   | at most 100    | 52.9 ns    | ss_hot   | met                 |
 | Gain stage headroom over saturation, settled   | at least 0.05  | 0.090 V    | ss_cold  | met                 |
@@ -66,7 +68,9 @@ states and bits benches give the worse of the two switch modes that the source's
 | Bit return loss, typical and every corner      | -20 and -16    | -17.5, -15.5 dB | tt, ss_hot | open (bit45)   |
 | bit180 step error                              | at most 2      | 2.04 deg   | ff_cold  | open                |
 
-The rows from the time to ready down are the project's own, taken from the design budgets of the
+The power rows and the sequencer's flow rows come from `signoff sim` runs of the power, powerdown and
+flow benches (design notes, section 20), in which the sequencer is its routed netlist on the kit's
+transistor-level cells. The rows from the time to ready down are the project's own, taken from the design budgets of the
 blocks. Each drawn core also passes a configuration of its own (`signoff/bit45_core.toml` and the
 two others), with DRC in KLayout and Magic, LVS, and one row on the core alone. `make pex` prints
 the states figures on the schematic and on the extracted cores side by side. `signoff/pending`
@@ -76,8 +80,8 @@ the way, with the attempts made on each open row.
 ## Setting up
 
 The project needs the `signoff` command, ngspice with XSPICE and d_cosim, xschem, Magic, Icarus
-Verilog and the SKY130 PDK under `PDK_ROOT` (and KLayout for the pictures), as installed on the
-project's machines, and the Python packages in `requirements.txt`
+Verilog, OpenROAD-flow-scripts under `FLOW_HOME` with OpenROAD and Yosys, and the SKY130 PDK under
+`PDK_ROOT` (and KLayout for the pictures), as installed on the project's machines, and the Python packages in `requirements.txt`
 (`python3 -m pip install -r requirements.txt`). Only a `signoff run` that ends in SIGNOFF PASS is
 signed off.
 
@@ -91,6 +95,13 @@ extraction with the schematic, and redraw the pictures in `doc/`:
     make layout
     make pex CORNER=ss_hot
     make layout-png
+
+Take the sequencer through the stock OpenROAD flow (build/flow/, never committed) and write its
+routed netlist as a SPICE subcircuit on the kit's cells, which the power benches simulate:
+
+    make flow
+    make power
+    make powerdown CORNER=ff_hot
 
 Pass the tests:
 
@@ -109,8 +120,9 @@ The table lists where each part of the design is kept.
 | `layout/`     | Magic script that draws the bit cores, and their picture script           |
 | `spice/`      | SPICE above the leaves: inductor model, bits, top macro, d_cosim wrapper  |
 | `rtl/`        | wake-up sequencer                                                         |
+| `flow/`       | OpenROAD flow settings, constraints and run script of the sequencer       |
 | `benches/`    | ngspice testbenches                                                       |
-| `indigo_vane/`| measurement scripts and the bit optimiser                                 |
+| `indigo_vane/`| measurement scripts, flow report reader, netlist converter, bit optimiser |
 | `signoff/`    | sign-off configurations, locked limits, open items                        |
 | `tests/`      | measurement tests, sequencer testbench, planted faults                    |
 | `doc/`        | design review findings, design notes, pictures of the drawn cores         |
