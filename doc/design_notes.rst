@@ -574,12 +574,13 @@ and ``signoff sim signoff/indigo_vane.toml powerdown --corner ff_hot --out build
      - 10 uA
      - 3.6 min
 
-In the power bench en rises at 100.5 ns, bias_en follows at 125 ns, amp_on at 367 ns and ready at
-486 ns (385 ns after en), and the macro's current settles at about 8 mA within 40 ns of unmute. The
+In the power bench en rises at 100.5 ns, bias_en follows at 126 ns, amp_on at 366 ns and ready at
+486 ns (385 ns after en), and the macro's current settles at 7.96 mA within about 50 ns of unmute. The
 sequencer draws a spike of about 1.8 mA at every rising clock edge once the gate opens. In the
 powerdown bench en falls at 600.5 ns with the clock running, bias_en, amp_on and ready fall within
-1 ns, and the macro's current falls below 0.1 uA within about 300 ns. The sequencer's current is then
-the clock gate's latch at each edge and leakage (0.54 to 0.72 uA over single periods). A rerun of
+1 ns, and the macro's current falls to about 0.1 uA within 200 ns. The sequencer still shows a
+spike at every clock edge, where only the clock gate sees the clock, and reads 0.54 to 0.72 uA over
+single periods. A rerun of
 the powerdown deck outside signoff with a 0.2 ns step limit in place of 2 ns read 0.57 uA for the
 sequencer and the same 0.089 uA for the macro, and took 9.2 minutes, so the bench's figure is about
 6 percent high.
