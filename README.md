@@ -70,8 +70,8 @@ states and bits benches give the worse of the two switch modes that the source's
 
 The power rows and the sequencer's flow rows come from `signoff sim` runs of the power, powerdown and
 flow benches (design notes, section 20), in which the sequencer is its routed netlist on the kit's
-transistor-level cells. The rows from the time to ready down are the project's own, taken from the design budgets of the
-blocks. Each drawn core also passes a configuration of its own (`signoff/bit45_core.toml` and the
+transistor-level cells. The rows from the time to ready down are the project's own, taken from the
+design budgets of the blocks. Each drawn core also passes a configuration of its own (`signoff/bit45_core.toml` and the
 two others), with DRC in KLayout and Magic, LVS, and one row on the core alone. `make pex` prints
 the states figures on the schematic and on the extracted cores side by side. `signoff/pending`
 lists every open item with its reason, and `doc/design_notes.rst` records the design failures met on
@@ -81,9 +81,9 @@ the way, with the attempts made on each open row.
 
 The project needs the `signoff` command, ngspice with XSPICE and d_cosim, xschem, Magic, Icarus
 Verilog, OpenROAD-flow-scripts under `FLOW_HOME` with OpenROAD and Yosys, and the SKY130 PDK under
-`PDK_ROOT` (and KLayout for the pictures), as installed on the project's machines, and the Python packages in `requirements.txt`
-(`python3 -m pip install -r requirements.txt`). Only a `signoff run` that ends in SIGNOFF PASS is
-signed off.
+`PDK_ROOT` (and KLayout for the pictures), as installed on the project's machines, and the Python
+packages in `requirements.txt` (`python3 -m pip install -r requirements.txt`). Only a `signoff run`
+that ends in SIGNOFF PASS is signed off.
 
 Run the main job, the eight phase words over the band at one corner:
 
