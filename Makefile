@@ -24,14 +24,15 @@ SIM           = signoff sim $(CONFIG)
 CONFIGS      := $(filter-out %.limits,$(basename $(notdir $(wildcard signoff/*.toml))))
 STATES_OUT    = build/states/$(call corner_name,$(CORNER))$(if $(VDD),_vdd$(VDD))$(if $(TEMP),_temp$(TEMP))
 
-.PHONY: all help netlist rtl layout pex layout-png states bits order wakeup power \
+.PHONY: all help netlist rtl flow layout pex layout-png states bits order wakeup power \
         powerdown noise p1db stability startup mismatch headroom mute optimize-bits \
         datasheet plots test signoff clean
 
-all: netlist rtl layout
+all: netlist rtl layout flow
 
 help:
-	@echo "make all                                  netlists and the sequencer build"
+	@echo "make all                                  netlists, cores and the sequencer builds"
+	@echo "make flow                                 sequencer through ORFS, then to SPICE"
 	@echo "make states CORNER=ss VDD=1.62 TEMP=-40   eight phase words over the band, worst points,"
 	@echo "                                          Touchstone files in build/states/CORNER/"
 	@echo "make bits CORNER=ff                       each bit alone, both states, 50 ohm"
@@ -40,7 +41,8 @@ help:
 	@echo "make layout                               the three bit cores drawn in Magic"
 	@echo "make pex                                  states on the extracted cores and schematic"
 	@echo "make layout-png                           pictures of the cores in doc/"
-	@echo "make BENCH CORNER=...                     power powerdown noise p1db stability"
+	@echo "make power, make powerdown CORNER=...     macro and gate-level sequencer"
+	@echo "make BENCH CORNER=...                     noise p1db stability"
 	@echo "                                          startup mismatch headroom mute"
 	@echo "make optimize-bits                        bit co-optimisation over the switch corners"
 	@echo "make datasheet                            plots, doc/datasheet.md and the README results"
@@ -111,9 +113,29 @@ build/rtl/wake_seq.vvp: rtl/wake_seq.sv
 	iverilog $(SEQ_FLAGS) -o $@ $< $(SEQ_CELLS)/primitives.v $(SEQ_CELLS)/sky130_fd_sc_hd.v
 
 # ----------------------------------------------------------------------------
+# Sequencer through the stock OpenROAD flow, then on the kit's cells
+# ----------------------------------------------------------------------------
+FLOW_DIR     := build/flow
+FLOW_VERILOG := $(FLOW_DIR)/results/sky130hd/wake_seq/base/6_final.v
+SEQ_SPICE    := $(FLOW_DIR)/wake_seq.spice
+KIT_CELLS    := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+flow: $(SEQ_SPICE)
+
+$(FLOW_VERILOG): rtl/wake_seq.sv flow/config.mk flow/constraint.sdc flow/corner_slack.tcl flow/run.sh \
+                 indigo_vane/flow_report.py
+	SIGNOFF_DIR= bash flow/run.sh
+
+$(SEQ_SPICE): $(FLOW_VERILOG) indigo_vane/gate_netlist.py
+	$(PYTHON) -m indigo_vane.gate_netlist $< $(KIT_CELLS) $@
+
+# ----------------------------------------------------------------------------
 # Benches
 # ----------------------------------------------------------------------------
-bits power powerdown noise p1db stability startup mismatch headroom mute: netlist layout
+bits noise p1db stability startup mismatch headroom mute: netlist layout
+	$(SIM) $@ --corner $(call corner_name,$(CORNER)) $(at_args)
+
+power powerdown: netlist layout flow
 	$(SIM) $@ --corner $(call corner_name,$(CORNER)) $(at_args)
 
 # the bench's figures, then its worst points and one Touchstone file a state

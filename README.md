@@ -109,10 +109,10 @@ open row.
 ## Setting up
 
 The project needs the `signoff` command, ngspice with XSPICE and d_cosim, xschem, Magic, Icarus
-Verilog and the SKY130 PDK under `PDK_ROOT` (and KLayout for the pictures), as installed on the
-project's machines, and the Python packages in `requirements.txt`
-(`python3 -m pip install -r requirements.txt`). Only a `signoff run` that ends in SIGNOFF PASS is
-signed off.
+Verilog, OpenROAD-flow-scripts under `FLOW_HOME` with OpenROAD and Yosys, and the SKY130 PDK under
+`PDK_ROOT` (and KLayout for the pictures), as installed on the project's machines, and the Python
+packages in `requirements.txt` (`python3 -m pip install -r requirements.txt`). Only a `signoff run`
+that ends in SIGNOFF PASS is signed off.
 
 Run the main job, the eight phase words over the band at one corner:
 
@@ -128,6 +128,13 @@ extraction with the schematic, and redraw the pictures in `doc/`:
     make layout
     make pex CORNER=ss_hot
     make layout-png
+
+Take the sequencer through the stock OpenROAD flow (build/flow/, never committed) and write its
+routed netlist as a SPICE subcircuit on the kit's cells, which the power benches simulate:
+
+    make flow
+    make power
+    make powerdown CORNER=ff_hot
 
 Write the plots and the datasheet from the last sign-off run of each configuration in
 `build/signoff/`:
@@ -155,8 +162,9 @@ The table lists where each part of the design is kept.
 | `layout/`     | Magic script that draws the bit cores, and their picture script           |
 | `spice/`      | SPICE above the leaves: inductor model, bits, top macro, d_cosim wrapper  |
 | `rtl/`        | wake-up sequencer                                                         |
+| `flow/`       | OpenROAD flow settings, constraints and run script of the sequencer       |
 | `benches/`    | ngspice testbenches                                                       |
-| `indigo_vane/`| measurement scripts, the bit optimiser, the datasheet and its plots       |
+| `indigo_vane/`| measurement scripts, flow reader, netlist converter, optimiser, datasheet |
 | `signoff/`    | sign-off configurations, locked limits, open items                        |
 | `tests/`      | measurement tests, sequencer testbench, planted faults                    |
 | `doc/`        | datasheet, design review findings, design notes, plots and core pictures  |
