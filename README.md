@@ -129,6 +129,11 @@ extraction with the schematic, and redraw the pictures in `doc/`:
     make pex CORNER=ss_hot
     make layout-png
 
+Run the cascade model against the transistors at one corner and print its ranking of the 48 bit
+orders and flips (the run folder is build/order/CORNER/):
+
+    make order CORNER=ss_hot
+
 Take the sequencer through the stock OpenROAD flow (build/flow/, never committed) and write its
 routed netlist as a SPICE subcircuit on the kit's cells, which the power benches simulate:
 
@@ -149,8 +154,9 @@ Pass the tests:
 
     make test
 
-`.ci/run` builds everything from source, runs `make test` and `signoff run` on each configuration in
-`signoff/`, and prints the open items of `signoff/pending`.
+`.ci/run` builds everything from source, runs `make test`, the main job and `make order CORNER=tt`,
+then `signoff run` on each configuration in `signoff/` and `make datasheet` from those runs, and
+prints the open items of `signoff/pending`.
 
 ## Layout of the repository
 
