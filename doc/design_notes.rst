@@ -624,8 +624,10 @@ corner, while the model still agrees with the transistors within 0.03 degrees.
      - 2.168
      - 6.517
 
-That run was stopped once these five runs had finished, because its clean reference reruns every
-row of the configuration, so the faults check itself has not given its verdict.
+The whole ``signoff run signoff/indigo_vane.toml`` of a CI run on commit e3c29c9 caught the fault
+with the same figures (11.463 degrees at ss_hot, 5.080 at ff_cold), and its faults check passed
+three of three. The ff_cold figure is only 0.08 degree over the limit, so a smaller slip in bit180
+would pass at that corner and still fail at the other four.
 
 21. Sequencer through the OpenROAD flow and in the power benches
 ================================================================

@@ -21,6 +21,9 @@ CELL_WORDS = {
 }
 CORES = ("bit45_core", "bit180_core", "bit90_core")
 
+# the flow's gate-level sequencer, which signoff includes as a configured netlist
+ROUTED = {"wake_seq.spice": "wake_seq"}
+
 
 # ----------------------------------------------------------------------------
 # Configurations
@@ -186,6 +189,10 @@ def bench_cells(bench_folder):
     for line in listings[0].read_text().splitlines():
         if line.startswith("*"):
             label = line[1:].strip()
+        elif line.lower().startswith(".include"):
+            name = Path(line.split(None, 1)[1].strip().strip('"')).name
+            if name in ROUTED:
+                cells[ROUTED[name]] = "routed"
         elif line.lower().startswith(".subckt"):
             name = line.split()[1]
             cells[name] = "extracted" if name in label and "extracted" in label else "schematic"
@@ -219,6 +226,8 @@ def source_of(bench, cells):
                          + (" core" if len(extracted) == 1 else " cores"))
     if schematic:
         parts.append("schematic " + join_words(CELL_WORDS.get(name, name) for name in schematic))
+    if any(kind == "routed" for kind in cells.values()):
+        parts.append("routed sequencer on the kit's cells")
     return ", ".join(parts)
 
 

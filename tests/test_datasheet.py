@@ -136,6 +136,17 @@ def test_sources_of_benches(cases):
     assert runs.source_of("order", {}) == "model"
 
 
+def test_routed_sequencer_is_named(tmp_path):
+    run = tmp_path / "power" / "tt"
+    run.mkdir(parents=True)
+    (run / "cells.spice").write_text('* configured netlists\n.include "/somewhere/build/flow/wake_seq.spice"\n'
+                                     "* gain_stage, schematic\n.subckt gain_stage in out vdd vss ib amp_on en\n"
+                                     ".ends\n")
+    cells = runs.bench_cells(tmp_path / "power")
+    assert cells == {"wake_seq": "routed", "gain_stage": "schematic"}
+    assert runs.source_of("power", cells) == "schematic gain stage, routed sequencer on the kit's cells"
+
+
 def test_bench_without_cells_fails(tmp_path):
     with pytest.raises(MeasurementError, match="cells.spice"):
         runs.bench_cells(tmp_path)
