@@ -257,6 +257,25 @@ def sign_table(folder, corners):
                  body)
 
 
+def printed_figures(run_log, names):
+    """Figures that a bench echoed as "name = number" into its run log."""
+    run_log = Path(run_log)
+    if not run_log.is_file():
+        raise MeasurementError(f"{run_log}: no such run log")
+    found = {}
+    for line in run_log.read_text().splitlines():
+        match = re.match(r"^\s*(\w+)\s*=\s*(\S+)\s*$", line)
+        if match and match.group(1) in names:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise MeasurementError(f"{run_log}: {line.strip()!r} is not a number") from None
+    missing = [name for name in names if name not in found or not math.isfinite(found[name])]
+    if missing:
+        raise MeasurementError(f"{run_log}: no figure {', '.join(missing)}")
+    return found
+
+
 def inductor_table(root):
     body = []
     for bit in ("45", "180", "90"):
@@ -522,6 +541,14 @@ def write_datasheet(configurations, root=ROOT):
                  f"least {number(lead['value'], 'ns')} ns before the output leaves its band and rises at least "
                  f"{number(after['value'], 'ns')} ns after it has settled.",
                  ""]
+    entry = printed_figures(macro["folder"] / "spec" / "powerdown" / "ff_hot" / "run.log",
+                            ("idischarge_ua", "ipd_macro_ua", "ipd_seq_ua"))
+    text += [f"Power-down is entered with the clock running. At ff_hot the macro draws "
+             f"{number(entry['idischarge_ua'], 'uA')} uA on average from 0.1 to 1.0 us after en falls, and "
+             f"{number(entry['ipd_macro_ua'], 'uA')} uA from 1.0 to 2.0 us, while the sequencer, whose clock "
+             f"gate still sees the clock, draws {number(entry['ipd_seq_ua'], 'uA')} uA (powerdown testbench, "
+             f"run.log).",
+             ""]
     pending_keys = [key for key, _ in runs.read_pending(Path(root) / "signoff" / "pending")]
     if "sequencer_in_power_benches" in pending_keys:
         text += ["The power and powerdown testbenches still hold the analog macro alone, without the sequencer's "

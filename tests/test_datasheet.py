@@ -213,3 +213,26 @@ def test_ranking_with_two_chosen_fails(cases, tmp_path):
     (tmp_path / "ranking.csv").write_text(text)
     with pytest.raises(MeasurementError, match="exactly one"):
         datasheet.read_ranking(tmp_path / "ranking.csv")
+
+
+def test_printed_figures_of_a_run_log(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("ipd_seq  =  -6.03e-07 from= 1.6e-06\nidischarge_ua = 0.0987\nipd_macro_ua = 0.0887\n"
+                   "ipd_seq_ua = 0.603\n")
+    figures = datasheet.printed_figures(log, ("idischarge_ua", "ipd_macro_ua", "ipd_seq_ua"))
+    assert figures == {"idischarge_ua": 0.0987, "ipd_macro_ua": 0.0887, "ipd_seq_ua": 0.603}
+
+
+def test_printed_figure_missing_or_garbled_fails(tmp_path):
+    log = tmp_path / "run.log"
+    with pytest.raises(MeasurementError, match="no such run log"):
+        datasheet.printed_figures(log, ("ipd_seq_ua",))
+    log.write_text("ipd_macro_ua = 0.0887\n")
+    with pytest.raises(MeasurementError, match="no figure ipd_seq_ua"):
+        datasheet.printed_figures(log, ("ipd_macro_ua", "ipd_seq_ua"))
+    log.write_text("ipd_seq_ua = nan\n")
+    with pytest.raises(MeasurementError):
+        datasheet.printed_figures(log, ("ipd_seq_ua",))
+    log.write_text("ipd_seq_ua = 0.6uA\n")
+    with pytest.raises(MeasurementError, match="not a number"):
+        datasheet.printed_figures(log, ("ipd_seq_ua",))

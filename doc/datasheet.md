@@ -186,6 +186,8 @@ When en rises, the clock gate passes the clock and a two-flop synchroniser raise
 
 At the worst corner the output settles 336.1 ns after en (ss_hot), ready rises 399.9 ns after en, and a word change settles within 52.85 ns (ss_hot). ready falls at least 19.52 ns before the output leaves its band and rises at least 63.80 ns after it has settled.
 
+Power-down is entered with the clock running. At ff_hot the macro draws 0.09875 uA on average from 0.1 to 1.0 us after en falls, and 0.08866 uA from 1.0 to 2.0 us, while the sequencer, whose clock gate still sees the clock, draws 0.6034 uA (powerdown testbench, run.log).
+
 The wake-up testbench releases en twice, 0.5 ns after a clock edge and about 1.2 ns before one, and its figures are the worse release. The rows are listed below.
 
 | Parameter                                                                                                                                     | Min              | Typ (tt) | Max             | Limit        | Unit | Run                   | Source                                                                                           | Status |
