@@ -31,14 +31,14 @@ set wr_vecnames
 foreach level -30 -20
   alterparam pin_dbm = $level
   reset
-  tran 2p 100n 95n 10p
+  tran 2p 100n 95n 20p
   linearize v(rfsrc) v(rfout)
   wrdata p1db{$level}.txt v(rfsrc) v(rfout)
 end
 foreach level -12 -10 -8 -6 -4 -3 -2 -1 0 2 4
   alterparam pin_dbm = $level
   reset
-  tran 2p 250n 245n 10p
+  tran 2p 250n 245n 20p
   linearize v(rfsrc) v(rfout)
   wrdata p1db{$level}.txt v(rfsrc) v(rfout)
 end

@@ -470,6 +470,37 @@ step limit. The five corners took 17.7 minutes on five cores and give -7.83 dBm 
 and -4.70 dBm at ff_hot with the extracted cores (``signoff sim signoff/indigo_vane.toml p1db``), so
 the stretch goal of section 12 is still missed at four of five corners.
 
+Those five runs were the two longest of a whole sign-off with the wake-up bench, so CI took 43
+minutes. The step limit is now 20 ps (20 points a period at 2.4 GHz). ``signoff sim
+signoff/indigo_vane.toml p1db --out build/so_p20 -j 4`` took about 10 minutes a corner against 17,
+and moved the figures by at most 0.03 dB, as the table shows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Input P1dB, 10 ps (dBm)
+     - Input P1dB, 20 ps (dBm)
+   * - tt
+     - -7.83
+     - -7.83
+   * - ss_cold
+     - -9.00
+     - -9.00
+   * - ss_hot
+     - -7.46
+     - -7.45
+   * - ff_cold
+     - -8.04
+     - -8.08
+   * - ff_hot
+     - -4.70
+     - -4.71
+
+The same limit on the wake-up bench gave the same times within 0.01 ns, but only the cold corners
+ran faster. At tt and ss_hot the simulator's own error control keeps the step near 10 ps, and the
+runs took 22 minutes, so the wake-up bench keeps its 10 ps limit.
+
 20. Cascade model and bit order
 ===============================
 
