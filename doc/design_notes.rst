@@ -473,7 +473,7 @@ the stretch goal of section 12 is still missed at four of five corners.
 Those five runs were the two longest of a whole sign-off with the wake-up bench, so CI took 43
 minutes. The step limit is now 20 ps (20 points a period at 2.4 GHz). ``signoff sim
 signoff/indigo_vane.toml p1db --out build/so_p20 -j 4`` took about 10 minutes a corner against 17,
-and moved the figures by at most 0.03 dB, as the table shows.
+and moved the figures by at most 0.04 dB, as the table shows.
 
 .. list-table::
    :header-rows: 1
