@@ -158,7 +158,7 @@ order: netlist layout
 # Datasheet from the last sign-off run of each configuration
 # ----------------------------------------------------------------------------
 # A fresh clone has no sign-off output, so the whole sign-off runs first; that
-# takes about an hour. A configuration whose verdict is FAIL still gets its
+# takes about 40 minutes on eight cores. A configuration whose verdict is FAIL still gets its
 # figures into the datasheet, whose first line gives every verdict.
 datasheet:
 	@for config in $(CONFIGS); do \

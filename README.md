@@ -149,7 +149,8 @@ Write the plots and the datasheet from the last sign-off run of each configurati
     make datasheet
 
 `make datasheet` draws the plots first. Where a configuration has no sign-off output, as in a fresh
-clone, it runs `make signoff` (every configuration, about an hour) before it writes anything.
+clone, it runs `make signoff` (every configuration, about 40 minutes on eight cores) before it
+writes anything.
 
 Pass the tests:
 
