@@ -157,9 +157,9 @@ order: netlist layout
 # ----------------------------------------------------------------------------
 # Datasheet from the last sign-off run of each configuration
 # ----------------------------------------------------------------------------
-# A fresh clone has no sign-off output, so the whole sign-off runs first; that
-# takes about 40 minutes on eight cores. A configuration whose verdict is FAIL still gets its
-# figures into the datasheet, whose first line gives every verdict.
+# A fresh clone has no sign-off output, so the whole sign-off runs first, in
+# about 40 minutes on eight cores. A configuration whose verdict is FAIL still
+# gets its figures into the datasheet, whose first line gives every verdict.
 datasheet:
 	@for config in $(CONFIGS); do \
 	  test -s build/signoff/$$config/report.json || { \
