@@ -651,7 +651,8 @@ def write_datasheet(configurations, root=ROOT):
     for row in rows:
         if row["verdict"] == "missed" and id(row) not in covered:
             unmet.append([f"{row['config']}:{row['name']}", worst_text(row), limit_text(row),
-                          "missed" + (" (stretch)" if row.get("stretch") else "") + ", not in the list of open items"])
+                          "stretch goal missed, listed as " + row["name"] + "_stretch" if row.get("stretch")
+                          else "missed, not in the list of open items"])
     silent = [[f"{row['config']}:{row['name']}", escape(row["text"])] for row in rows if not row["values"]]
     text += ["## 9. Open items", "",
              "The rows below are not met in this sign-off, or their part is not built yet. Each gives its worst "
