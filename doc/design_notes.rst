@@ -775,6 +775,13 @@ the powerdown deck outside signoff with a 0.2 ns step limit in place of 2 ns rea
 sequencer and the same 0.089 uA for the macro, and took 9.2 minutes, so the bench's figure is about
 6 percent high.
 
+The self-checking testbench and the reset test also run on the routed netlist (6_final.v) with the
+kit's functional cell models in Icarus, as the command bench seq_routed (``bash tests/seq/run.sh
+routed``). Its 1394 checks pass and no output is unknown after reset (``signoff sim
+signoff/indigo_vane.toml seq_routed --out build/so_seqr``), so the word mapping of the netlist that
+the power benches simulate is covered by the same checks as the RTL. The project rows
+logic_routed_bench and logic_routed_reset hold both figures at 0.
+
 The first power bench averaged from 500 to 700 ns, which began only 14 ns after ready. The window
 now starts at 600 ns, and a ready later than 580 ns voids the run. No failure of the sequencer's
 logic or of the macro was met with the gate-level netlist. The wake-up bench keeps the sequencer in

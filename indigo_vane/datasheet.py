@@ -316,7 +316,7 @@ def core_table(configurations):
 # ----------------------------------------------------------------------------
 GROUPS = ("specification", "budgets", "logic", "crossings", "cores", "others", "timing", "mismatch", "order")
 SECTION_BENCHES = {"timing": ("wakeup", "powerdown"), "mismatch": ("mismatch",), "order": ("order",),
-                   "logic": ("seq", "flow")}
+                   "logic": ("seq", "seq_routed", "flow")}
 
 
 def groups(configurations):
@@ -483,7 +483,7 @@ def write_datasheet(configurations, root=ROOT):
              ""]
     if logic:
         text += ["### 4.3 Sequencer logic", "",
-                 "The sequencer's own testbench, its reset test and its flow give the rows below.",
+                 "The sequencer's own testbench and reset test, on the RTL and on the flow's routed netlist, and its flow give the rows below.",
                  "",
                  characteristics(logic),
                  ""]

@@ -212,6 +212,8 @@ def source_of(bench, cells):
         return "routed sequencer"
     if bench == "seq":
         return "sequencer RTL, Icarus"
+    if bench == "seq_routed":
+        return "routed sequencer, kit's cell models, Icarus"
     if not cells:
         raise MeasurementError(f"bench {bench} lists no cells")
     extracted = [name for name, kind in cells.items() if kind == "extracted"]

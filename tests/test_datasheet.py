@@ -134,6 +134,7 @@ def test_sources_of_benches(cases):
     assert runs.source_of("mismatch", {"bit180_core": "extracted", "gate_drv": "schematic"}) == \
         "extracted bit180 core, schematic drivers"
     assert runs.source_of("order", {}) == "model"
+    assert runs.source_of("seq_routed", {}) == "routed sequencer, kit's cell models, Icarus"
 
 
 def test_routed_sequencer_is_named(tmp_path):
