@@ -483,7 +483,8 @@ def write_datasheet(configurations, root=ROOT):
              ""]
     if logic:
         text += ["### 4.3 Sequencer logic", "",
-                 "The sequencer's own testbench and reset test, on the RTL and on the flow's routed netlist, and its flow give the rows below.",
+                 "The sequencer's own testbench and reset test, on the RTL and on the flow's routed netlist, "
+                 "and its flow give the rows below.",
                  "",
                  characteristics(logic),
                  ""]
