@@ -36,8 +36,9 @@ The table lists each failing case with its severity, its fix and its cover.
      - Blocks powerdown_current
      - The clock enters through sky130_fd_sc_hd__dlclkp gated by en, and every flop is in reset
        while en is low. Budget: analog 5 uA, sequencer 2 uA.
-     - powerdown_current on the powerdown bench at ff_hot. The bench holds the analog macro alone
-       until the sequencer's gate-level netlist exists, which is listed open.
+     - powerdown_current on the powerdown bench at ff_hot, with the flow's routed netlist of the
+       sequencer on the kit's cells and the clock running. The sequencer draws 0.60 uA of the
+       0.69 uA total.
    * - DR-2
      - Gain stage at 1.62 V, ss_cold, with Rf carrying DC and the follower gate on the cascode
        drain: 0.13 V across RD, stage gain near 1.5 and chain S21 near -12 dB.
