@@ -656,7 +656,7 @@ def write_datasheet(configurations, root=ROOT):
                           else "missed, not in the list of open items"])
     silent = [[f"{row['config']}:{row['name']}", escape(row["text"])] for row in rows if not row["values"]]
     text += ["## 9. Open items", "",
-             "The rows below are not met in this sign-off, or their part is not built yet. Each gives its worst "
+             "The rows below are not met in this sign-off. Each gives its worst "
              "figure from this run and the reason recorded in the project's list of open items.",
              "",
              table(["Row", "Figure", "Limit", "Reason"], unmet),

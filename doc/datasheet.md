@@ -268,7 +268,7 @@ The inductors of the bits are lumped parts outside the drawn cores, simulated as
 
 ## 9. Open items
 
-The rows below are not met in this sign-off, or their part is not built yet. Each gives its worst figure from this run and the reason recorded in the project's list of open items.
+The rows below are not met in this sign-off. Each gives its worst figure from this run and the reason recorded in the project's list of open items.
 
 | Row                             | Figure               | Limit       | Reason                                                                                                                                                                                                                                                                                   |
 |---------------------------------|----------------------|-------------|------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
