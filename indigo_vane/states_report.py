@@ -10,7 +10,7 @@ import numpy as np
 from . import runs
 from .phase import phase_errors
 from .sdata import MeasurementError, db
-from .states import SIGNS, read_states
+from .states import SIGNS, read_states, sign_figures
 
 SOURCE_LEVEL = {"pos": "+1 uV", "neg": "-1 uV"}
 REFERENCE_OHM = 50
@@ -65,10 +65,7 @@ def worst_points(folder):
 
 def worse_sign(folder):
     """The source sign with the larger RMS phase error, and the RMS error at each sign."""
-    rms = {}
-    for sign in SIGNS:
-        frequency, matrices = read_states(folder, sign)
-        rms[sign] = sign_points(frequency, matrices)["rms_phase_err_deg"][0]
+    rms = {sign: sign_figures(folder, sign)["rms_phase_err_deg"] for sign in SIGNS}
     return max(SIGNS, key=lambda sign: (rms[sign], sign == SIGNS[0])), rms
 
 

@@ -28,6 +28,23 @@ x_6_ n_net2 vss vss vdd vdd ready sky130_fd_sc_hd__inv_1
 .ends wake_seq
 """
 
+# slips planted in the small netlist, one a case
+SLIPS = {
+    "garbled":      (" sky130_fd_sc_hd__inv_1 _3_ (.A(phase[0]),\n    .Y(d45));",
+                     " sky130_fd_sc_hd__inv_1 _3_ (.A(phase[0] .Y(d45));"),
+    "unknown_cell": (" sky130_fd_sc_hd__inv_1 _5_ (.A(bias_en),", " sky130_fd_sc_hd__inv_8 _5_ (.A(bias_en),"),
+    "open_input":   ("    .B(phase[1]),\n", ""),
+}
+
+
+def with_slip(cases, folder, slip):
+    text = (cases / "gate_small.v").read_text()
+    old, new = SLIPS[slip]
+    assert text.count(old) == 1
+    path = folder / f"gate_{slip}.v"
+    path.write_text(text.replace(old, new))
+    return path
+
 
 def test_small_netlist(cases):
     # pins in the library's order, supplies on the rails, phase bits in
@@ -52,11 +69,15 @@ def test_written_file_includes_library(tmp_path, cases):
     assert text.endswith(SMALL)
 
 
-@pytest.mark.parametrize("verilog", ["gate_garbled.v", "gate_unknown_cell.v",
-                                     "gate_open_input.v", "absent.v"])
-def test_bad_netlist_fails(cases, verilog):
+@pytest.mark.parametrize("slip", sorted(SLIPS))
+def test_bad_netlist_fails(tmp_path, cases, slip):
     with pytest.raises(MeasurementError):
-        gate_netlist.convert(cases / verilog, cases / "gate_cells.spice")
+        gate_netlist.convert(with_slip(cases, tmp_path, slip), cases / "gate_cells.spice")
+
+
+def test_absent_netlist_fails(cases):
+    with pytest.raises(MeasurementError):
+        gate_netlist.convert(cases / "absent.v", cases / "gate_cells.spice")
 
 
 def test_missing_library_fails(cases):
@@ -66,6 +87,6 @@ def test_missing_library_fails(cases):
 
 def test_main_fails_and_writes_nothing(tmp_path, cases):
     output = tmp_path / "wake_seq.spice"
-    assert gate_netlist.main([str(cases / "gate_garbled.v"), str(cases / "gate_cells.spice"),
+    assert gate_netlist.main([str(with_slip(cases, tmp_path, "garbled")), str(cases / "gate_cells.spice"),
                               str(output)]) == 1
     assert not output.exists()
