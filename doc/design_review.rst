@@ -106,9 +106,11 @@ The table lists each failing case with its severity, its fix and its cover.
      - S21 at ss_hot: switch on-resistance rises about 1.8 times and the stage gain falls with
        RD not in poly, leaving the chain near -8.9 dB.
      - Puts s21 at risk
-     - RD and Rf in res_high_po, bit losses allocated at the worst corner, bit90 optimised into
-       the stage's simulated input impedance.
-     - s21 (states bench, every corner); stage_s21 (stability bench).
+     - RD and Rf in res_high_po, bit90 optimised into the stage's simulated input impedance. The
+       bit losses are allocated at tt, and the worst corner's loss is held in the chain with the
+       gain stage by the chain allocation of -6 dB (restated, see RV-11).
+     - s21 and chain_s21_allocation (states bench, every corner); the bit loss rows at tt (bits
+       bench); stage_s21 (stability bench).
    * - R2-1
      - Headroom at a crossing of slow transistors with low poly: bias current goes as 1/R^2, so
        at ss, 1.62 V, 105 C with poly 10 percent low the RD drop rises by 1.22 and the cascode

@@ -25,9 +25,22 @@ ARMS  = [HP_A, HP_B, LP_A, LP_B]
 MEAN_MODES = [(None,) * 4]
 PAIRING_MODES = [(first, second, first, second) for first in "fr" for second in "fr"]
 
-# estimated wire loads, F
+# estimated wire loads of a core not yet drawn, F
 WIRE_COMMON = 10e-15
 WIRE_INNER  = 5e-15
+
+# Magic's sky130A extraction counts metal4 over metal3 across every MIM top
+# plate (fF per um2 and per um of the side less 0.4 um), although capm at the
+# top plate's potential lies between them
+MIM_COUNT_AREA_FF = 0.08403
+MIM_COUNT_EDGE_FF = 0.1816
+MIM_COUNT_DW_UM   = 0.4
+
+# metal3 bottom plate to substrate (fF per um2 and per um of edge); the plate
+# overhangs capm by 0.93 and 0.2 um a side
+PLATE_AREA_FF = 0.0124
+PLATE_EDGE_FF = 0.041
+PLATE_OVER_UM = (1.86, 0.4)
 
 
 @dataclass(frozen=True)
@@ -56,6 +69,35 @@ class Mim:
 
     count: int
     side_um: float
+
+
+@dataclass(frozen=True)
+class Drawn:
+    """Wiring of a drawn core, fitted from its extraction: F, F per finger.
+
+    The high-pass arm's series MIMs face alternate ways, so each of its nodes carries half their
+    bottom plates; the low-pass shunt MIMs have theirs on vss. mim_count adds Magic's metal4 count
+    across each top plate, which the device model already holds.
+    """
+
+    cds_per_finger: float
+    port: float
+    hp_node: float
+    lp_node: float
+    hp_series: float
+    mim_count: bool = True
+
+
+def mim_count_cap(side_um):
+    """Magic's extra top-to-bottom capacitance of one square MIM, F."""
+    edge = np.asarray(side_um) - MIM_COUNT_DW_UM
+    return (MIM_COUNT_AREA_FF * edge ** 2 + MIM_COUNT_EDGE_FF * edge) * 1e-15
+
+
+def plate_cap(side_um):
+    """Bottom plate of one square MIM to the substrate, F."""
+    x, y = (np.asarray(side_um) + over for over in PLATE_OVER_UM)
+    return (PLATE_AREA_FF * x * y + PLATE_EDGE_FF * 2 * (x + y)) * 1e-15
 
 
 def textbook(step_deg, l_ret, width_um=150.0, z0=Z0, frequency=CENTRE_HZ):
@@ -129,12 +171,15 @@ def _multi_port(matrix, nodes, block):
     matrix[..., index[:, None], index[None, :]] += block
 
 
-def port_admittance(design, corner, nominal, high_pass, modes=MEAN_MODES):
+def port_admittance(design, corner, nominal, high_pass, modes=MEAN_MODES, drawn=None, tolerance=(1.0, 1.0, 1.0)):
     """2x2 admittance at rfi, rfo with one arm on, per set of modes and frequency of the corner.
 
     Each set of modes gives the model mode of the switches (hp in, hp out, lp in, lp out): f where
     the common node is taken as drain, r where the inner node is, None for the mean of both.
+    drawn gives the wiring of a drawn core in place of the estimated loads, and tolerance the
+    factors of the high-pass shunt pair, the low-pass series inductor and the return pair.
     """
+    tol_hp, tol_lp, tol_ret = tolerance
     frequency = corner.frequency
     omega = 2 * np.pi * frequency
     matrix = np.zeros((len(modes), len(frequency), 8, 8), dtype=complex)
@@ -150,23 +195,41 @@ def port_admittance(design, corner, nominal, high_pass, modes=MEAN_MODES):
     # high-pass arm
     _series(matrix, HP_A, HP_B, 1j * omega * mim_value(design.c_hp, nominal, corner, series=True))
     for node in (HP_A, HP_B):
-        _shunt(matrix, node, inductor_admittance(design.l_hp, frequency))
+        _shunt(matrix, node, inductor_admittance(design.l_hp * tol_hp, frequency))
 
     # low-pass arm
-    _series(matrix, LP_A, LP_B, inductor_admittance(design.l_lp, frequency))
+    _series(matrix, LP_A, LP_B, inductor_admittance(design.l_lp * tol_lp, frequency))
     for node in (LP_A, LP_B):
         _shunt(matrix, node, 1j * omega * mim_value(design.c_lp, nominal, corner))
-        _shunt(matrix, node, inductor_admittance(design.l_ret, frequency))
+        _shunt(matrix, node, inductor_admittance(design.l_ret * tol_ret, frequency))
 
-    # wire loads
-    for node in PORTS:
-        _shunt(matrix, node, 1j * omega * WIRE_COMMON)
-    for node in ARMS:
-        _shunt(matrix, node, 1j * omega * WIRE_INNER)
+    if drawn is None:
+        for node in PORTS:
+            _shunt(matrix, node, 1j * omega * WIRE_COMMON)
+        for node in ARMS:
+            _shunt(matrix, node, 1j * omega * WIRE_INNER)
+    else:
+        _drawn_wiring(matrix, design, nominal, drawn, omega)
 
     inner = matrix[..., INNER, :][..., INNER]
     coupling = matrix[..., INNER, :][..., PORTS]
     return matrix[..., PORTS, :][..., PORTS] - matrix[..., PORTS, :][..., INNER] @ np.linalg.solve(inner, coupling)
+
+
+def _drawn_wiring(matrix, design, nominal, drawn, omega):
+    hp = mim_layout(design.c_hp, nominal, series=True)
+    lp = mim_layout(design.c_lp, nominal)
+    for common, node, width in ((RFI, HP_A, design.w_hp), (RFO, HP_B, design.w_hp),
+                                (RFI, LP_A, design.w_lp), (RFO, LP_B, design.w_lp)):
+        _series(matrix, common, node, 1j * omega * drawn.cds_per_finger * fingers(width))
+    for node in PORTS:
+        _shunt(matrix, node, 1j * omega * drawn.port)
+    for node in (HP_A, HP_B):
+        _shunt(matrix, node, 1j * omega * (drawn.hp_node + hp.count / 2 * plate_cap(hp.side_um)))
+    for node in (LP_A, LP_B):
+        _shunt(matrix, node, 1j * omega * (drawn.lp_node + drawn.mim_count * mim_count_cap(lp.side_um)))
+    series = drawn.hp_series + drawn.mim_count * hp.count * mim_count_cap(hp.side_um)
+    _series(matrix, HP_A, HP_B, 1j * omega * series)
 
 
 def terminated(admittance, z_load=Z0, z_source=Z0):

@@ -84,15 +84,22 @@ def row_summary(row):
     if not values:
         return None
     least, most = row.get("min"), row.get("max")
-    lowest = min(values, key=lambda figure: figure["value"])
-    highest = max(values, key=lambda figure: figure["value"])
-    at_typical = [figure["value"] for figure in values if figure["corner"] == "tt"]
-    typical = runs.worst(at_typical, least, most) if at_typical else None
-    worst_value = runs.worst([figure["value"] for figure in values], least, most)
-    worst = next(figure for figure in values if figure["value"] == worst_value)
+
+    # one value a corner, the worst of its states or settings, so that min and max span corners only
+    per_corner = []
+    for corner in sorted({figure["corner"] for figure in values}):
+        here = [figure for figure in values if figure["corner"] == corner]
+        worst_here = runs.worst([figure["value"] for figure in here], least, most)
+        per_corner.append(next(figure for figure in here if figure["value"] == worst_here))
+    lowest = min(per_corner, key=lambda figure: figure["value"])
+    highest = max(per_corner, key=lambda figure: figure["value"])
+    at_typical = [figure["value"] for figure in per_corner if figure["corner"] == "tt"]
+    typical = at_typical[0] if at_typical else None
+    worst_value = runs.worst([figure["value"] for figure in per_corner], least, most)
+    worst = next(figure for figure in per_corner if figure["value"] == worst_value)
     return {"lowest": lowest, "typical": typical, "highest": highest, "worst": worst,
-            "corners": sorted({figure["corner"] for figure in values}),
-            "count": len(values)}
+            "corners": [figure["corner"] for figure in per_corner],
+            "count": len(per_corner)}
 
 
 def row_with_figure(configurations, figure):
@@ -276,13 +283,24 @@ def printed_figures(run_log, names):
     return found
 
 
+def noise_note(configurations):
+    """The noise figure's spread over the eight states at tt, which the min and max leave out."""
+    row = row_with_figure(configurations, "noise.nf_db")
+    at_typical = [figure["value"] for figure in row["values"] if figure["corner"] == "tt"] if row else []
+    if not at_typical:
+        return "The noise bench gave no figure at tt in this sign-off run."
+    return (f"Every minimum, typical and maximum value is taken over the corners, each at its worst state or "
+            f"setting. The noise figure at tt spans {min(at_typical):.2f} to {max(at_typical):.2f} dB over the "
+            f"eight states, and the table gives the worst of them.")
+
+
 def inductor_table(root):
     body = []
     for bit in ("45", "180", "90"):
         path = Path(root) / "spice" / f"bit{bit}.spice"
         values = {}
         for line in path.read_text().splitlines():
-            found = re.match(r"^x(l[a-z]{2})[ab]?\s+\S+\s+\S+\s+ind_q10\s+l=([\d.]+)n\s*$", line)
+            found = re.match(r"^x(l[a-z]{2})[ab]?\s+\S+\s+\S+\s+ind_q10\s+l=\{([\d.]+)n\*tol_[a-z]+\}\s*$", line)
             if found:
                 values.setdefault(found.group(1), set()).add(found.group(2))
         if sorted(values) != sorted(INDUCTOR_ROLES) or any(len(found) != 1 for found in values.values()):
@@ -461,12 +479,14 @@ def write_datasheet(configurations, root=ROOT):
              f"that hold no core ({join_words(schematic_benches)}) are on the schematic{crossing_note}. Rows of "
              "the order bench come from the Python cascade model, and the flow rows from the routed sequencer. "
              "The states and bits benches give the "
-             "worse of the two switch modes that the source's DC level sets (section 8.2).",
+             "worse of the two switch modes of the model at zero drain-source voltage (section 8.2).",
              "",
              "### 4.1 Specification", "",
              "The rows of the specification are listed below.",
              "",
              characteristics(specification),
+             "",
+             noise_note(configurations),
              "",
              f"Figure 1 gives the relative phase and the phase error of the eight states at {plot_corners}, the "
              "worst corner of the RMS phase error, and Figure 2 their S21, S11 and S22 at the same corners. "
@@ -610,20 +630,29 @@ def write_datasheet(configurations, root=ROOT):
              "and restart it before the next word change. The sequencer's self-checking testbench covers the "
              "stop and the restart.",
              "",
-             "### 8.2 DC level of the source", "",
-             "A series switch at zero drain-source voltage takes one of two BSIM4 modes by the sign of its DC "
-             "residue, and the two modes differ by about 30 percent in Cgs and Cgd. A DC level at rfin sets the "
-             "mode of every switch in the chain. The states and bits testbenches run with the source at +1 uV "
-             "and at -1 uV, and every figure of this datasheet is the worse of the two. The table gives both "
-             "from the states bench of this sign-off run.",
+             "### 8.2 Switch model at zero drain-source voltage", "",
+             "A series switch carries no DC current, and at zero drain-source voltage the kit's BSIM4 model "
+             "takes its drain from the sign of a numerical residue. The two choices differ by about 30 percent "
+             "in Cgs and Cgd. This is an ambiguity of the model, not a dependence of the circuit on the DC level "
+             "of the user's source: a real switch is symmetric, and in the high-pass states no DC passes bit45 "
+             "at all. The testbenches bound the ambiguity by running with the source at +1 uV and at -1 uV, "
+             "which sets the sign at most switches, and every figure of this datasheet is the worse of the two. "
+             "A check that forced the modes at the nodes between the bits (10 nA injected at n1, n2 and n3 in "
+             "all sign combinations) stayed within that bound (design notes). The table gives both signs from "
+             "the states bench of this sign-off run.",
              "",
              sign_table(macro["folder"], corners),
              "",
              "### 8.3 Off-chip inductors", "",
              "The inductors of the bits are lumped parts outside the drawn cores, simulated as an inductance in "
-             "series with the resistance that gives a Q of 10 at 2.4 GHz. The model has no self-resonance, so "
-             "parts must be chosen to resonate well above the band, and the large low-pass return inductors "
-             "need the most care. The values are listed below.",
+             "series with the resistance that gives a Q of 10 at 2.4 GHz. Each value is the effective inductance "
+             "at 2.4 GHz between the core's terminal and its return, with the bond wire and the route included, "
+             "so the part itself must be chosen smaller by their share. The design holds its rows with every "
+             "inductor 3 percent above or below its value together (one reel, one metal thickness) and each "
+             "group (a bit's high-pass shunt pair, its low-pass series inductor, its low-pass return pair) "
+             "a further 1 percent apart from the others, which the tolerance bench covers. The model has no "
+             "self-resonance, so parts must be chosen to resonate well above the band, and the large low-pass "
+             "return inductors need the most care. The values are listed below.",
              "",
              inductor_table(root),
              ""]

@@ -36,10 +36,13 @@ def test_known_values_give_min_typ_max(cases):
     assert cells == ["-3.000 (ff_hot)", "-0.5000", "0.5000 (ff_cold)"]
 
 
-def test_several_values_at_typical_take_the_worst(cases):
-    summary = datasheet.row_summary(row("noise_figure", figures_of(cases, "noise_figure"), most=14))
+def test_several_values_at_one_corner_count_as_its_worst(cases):
+    figures = figures_of(cases, "noise_figure")
+    assert min(figure["value"] for figure in figures) == 10.75
+    summary = datasheet.row_summary(row("noise_figure", figures, most=14))
     assert summary["typical"] == 11.5
-    assert summary["lowest"]["value"] == 10.75
+    assert summary["lowest"]["value"] == 11.5 and summary["highest"]["value"] == 11.5
+    assert datasheet.range_cells(row("noise_figure", figures, most=14)) == ["", "11.50", ""]
 
 
 def test_sample_statistic_keeps_its_corner(cases):

@@ -1,0 +1,18 @@
+* ============================================================================
+* bit90.spice  90-degree bit with its inductors
+* ============================================================================
+.include ind_q10.spice
+
+* Each inductor group takes a tolerance factor, 1 for the nominal part.
+.subckt bit90 rfi rfo gh gl vss tol_hp=1 tol_lp=1 tol_ret=1
+xcore rfi rfo gh gl vss hp_a hp_b lp_a lp_b bit90_core
+
+* high-pass shunt inductors
+xlhpa hp_a vss ind_q10 l={4.86n*tol_hp}
+xlhpb hp_b vss ind_q10 l={4.86n*tol_hp}
+
+* low-pass series inductor and its returns to vss
+xllp  lp_a lp_b ind_q10 l={2.58n*tol_lp}
+xlrta lp_a vss  ind_q10 l={20.10n*tol_ret}
+xlrtb lp_b vss  ind_q10 l={20.10n*tol_ret}
+.ends bit90

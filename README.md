@@ -33,8 +33,8 @@ of each, the corner where it occurs, the sign-off run (configuration and bench) 
 simulated. Every bench that holds the three bit cores simulates their Magic extraction (capacitance
 only) with the gain stage, bias generator and drivers from their schematics, although signoff's own
 table calls every such row "on the schematic". Benches that hold no core, which include both benches
-of the crossings, are on the schematic. The states and bits benches give the worse of the two switch modes
-that the source's DC level sets (+1 uV and -1 uV). `make datasheet` writes the table and its first
+of the crossings, are on the schematic. The states and bits benches give the worse of the two modes that the
+switch model takes at zero drain-source voltage, bounded by running the source at +1 uV and -1 uV. `make datasheet` writes the table and its first
 line from the last `signoff run` of each configuration.
 
 <!-- results: made by make datasheet from the last sign-off runs -->
