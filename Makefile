@@ -24,7 +24,7 @@ SIM           = signoff sim $(CONFIG)
 CONFIGS      := $(filter-out %.limits,$(basename $(notdir $(wildcard signoff/*.toml))))
 STATES_OUT    = build/states/$(call corner_name,$(CORNER))$(if $(VDD),_vdd$(VDD))$(if $(TEMP),_temp$(TEMP))
 
-.PHONY: all help netlist rtl flow layout pex layout-png states bits order wakeup power \
+.PHONY: all help netlist rtl flow layout pex layout-png states bits order tolerance wakeup power \
         powerdown noise p1db stability startup mismatch headroom mute optimize-bits \
         datasheet plots test signoff clean
 
@@ -37,6 +37,7 @@ help:
 	@echo "                                          Touchstone files in build/states/CORNER/"
 	@echo "make bits CORNER=ff                       each bit alone, both states, 50 ohm"
 	@echo "make order CORNER=ss_hot                  cascade model over every bit order and flip"
+	@echo "make tolerance CORNER=ss_hot              inductor tolerance cases on both core netlists"
 	@echo "make wakeup CORNER=tt                     tone through the enable release"
 	@echo "make layout                               the three bit cores drawn in Magic"
 	@echo "make pex                                  states on the extracted cores and schematic"
@@ -153,6 +154,12 @@ order: netlist layout
 	@for ranking in build/order/$(call corner_name,$(CORNER))/spec/order/*/ranking.csv; do \
 	  echo; echo "$$ranking"; column -t -s, "$$ranking"; \
 	done
+
+# the inductor tolerance cases, each case and netlist with its figures in the log
+tolerance: netlist layout
+	rm -rf build/tolerance/$(call corner_name,$(CORNER))
+	$(SIM) tolerance --corner $(call corner_name,$(CORNER)) $(at_args) --out build/tolerance/$(call corner_name,$(CORNER))
+	@sed -n '/^view /,/^worst s21_min_db/p' build/tolerance/$(call corner_name,$(CORNER))/spec/tolerance/*/command.log
 
 # ----------------------------------------------------------------------------
 # Datasheet from the last sign-off run of each configuration

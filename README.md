@@ -137,6 +137,12 @@ orders and flips (the run folder is build/order/CORNER/):
 
     make order CORNER=ss_hot
 
+Run the inductors 3 percent high and low, each inductor group 1 percent high and low and the worst
+combination of groups, on the extracted cores and on the same without Magic's metal4 count over the
+MIMs, and print every case with its figures (the run folder is build/tolerance/CORNER/):
+
+    make tolerance CORNER=ss_hot
+
 Take the sequencer through the stock OpenROAD flow (build/flow/, never committed) and write its
 routed netlist as a SPICE subcircuit on the kit's cells, which the power benches simulate:
 
