@@ -314,8 +314,10 @@ def core_table(configurations):
 # ----------------------------------------------------------------------------
 # Document
 # ----------------------------------------------------------------------------
-GROUPS = ("specification", "budgets", "logic", "crossings", "cores", "others", "timing", "mismatch", "order")
+GROUPS = ("specification", "budgets", "logic", "crossings", "cores", "others", "timing", "mismatch", "order",
+          "tolerance")
 SECTION_BENCHES = {"timing": ("wakeup", "powerdown"), "mismatch": ("mismatch",), "order": ("order",),
+                   "tolerance": ("tolerance",),
                    "logic": ("seq", "seq_routed", "flow")}
 
 
@@ -345,6 +347,7 @@ def write_datasheet(configurations, root=ROOT):
     specification, budgets, logic = grouped["specification"], grouped["budgets"], grouped["logic"]
     crossings, cores, others = grouped["crossings"], grouped["cores"], grouped["others"]
     timing, mismatch, order = grouped["timing"], grouped["mismatch"], grouped["order"]
+    tolerance = grouped["tolerance"]
 
     rms_row = next(row for row in macro["rows"] if row["figure"] == "states.rms_phase_err_deg")
     worst_rms = runs.worst_corner(macro["figures"], rms_row["name"], rms_row.get("min"), rms_row.get("max"))
@@ -461,7 +464,7 @@ def write_datasheet(configurations, root=ROOT):
              f"that hold no core ({join_words(schematic_benches)}) are on the schematic{crossing_note}. Rows of "
              "the order bench come from the Python cascade model, and the flow rows from the routed sequencer. "
              "The states and bits benches give the "
-             "worse of the two switch modes that the source's DC level sets (section 8.2).",
+             "worse of the two switch modes that the source's DC level sets (section 9.2).",
              "",
              "### 4.1 Specification", "",
              "The rows of the specification are listed below.",
@@ -553,7 +556,7 @@ def write_datasheet(configurations, root=ROOT):
     pending_keys = [key for key, _ in runs.read_pending(Path(root) / "signoff" / "pending")]
     if "sequencer_in_power_benches" in pending_keys:
         text += ["The power and powerdown testbenches still hold the analog macro alone, without the sequencer's "
-                 "gate-level netlist, so the power-down current below leaves out the sequencer (section 9).",
+                 "gate-level netlist, so the power-down current below leaves out the sequencer (section 10).",
                  ""]
     text += ["The wake-up testbench releases en twice, 0.5 ns after a clock edge and about 1.2 ns before one, "
              "and its figures are the worse release. The rows are listed below.",
@@ -602,15 +605,29 @@ def write_datasheet(configurations, root=ROOT):
     else:
         text += ["The order bench gave no figure in this sign-off run, so no ranking is given.", ""]
 
+    # inductor tolerance
+    text += ["## 8. Inductor tolerance", "",
+             "The inductors are lumped parts outside the drawn cores, and no corner moves them. The tolerance "
+             "testbench runs the eight states at both signs of the source's DC level with every inductor 3 "
+             "percent high and low, with each of the nine inductor groups 1 percent high and low (the high-pass "
+             "shunt pair, the low-pass series inductor and the low-pass return pair of each bit), and with every "
+             "group at the step that raised the RMS phase error, together with its mirror. The nominal case, "
+             "the common steps and the combination also run on the cores without the metal4 capacitance that "
+             "Magic counts across each MIM top plate, which the MIM model already holds. Each row is the worst "
+             "over these cases and both netlists, and the inductor values are listed in section 9.3.",
+             "",
+             characteristics(tolerance),
+             ""]
+
     # application notes
-    text += ["## 8. Application notes", "",
-             "### 8.1 Clock stop after ready", "",
+    text += ["## 9. Application notes", "",
+             "### 9.1 Clock stop after ready", "",
              "The 48th harmonic of the 50 MHz clock falls at 2.400 GHz, in the middle of the band. Every output "
              "of the sequencer holds with the clock stopped, so a system can stop the clock once ready is high "
              "and restart it before the next word change. The sequencer's self-checking testbench covers the "
              "stop and the restart.",
              "",
-             "### 8.2 DC level of the source", "",
+             "### 9.2 DC level of the source", "",
              "A series switch at zero drain-source voltage takes one of two BSIM4 modes by the sign of its DC "
              "residue, and the two modes differ by about 30 percent in Cgs and Cgd. A DC level at rfin sets the "
              "mode of every switch in the chain. The states and bits testbenches run with the source at +1 uV "
@@ -619,7 +636,7 @@ def write_datasheet(configurations, root=ROOT):
              "",
              sign_table(macro["folder"], corners),
              "",
-             "### 8.3 Off-chip inductors", "",
+             "### 9.3 Off-chip inductors", "",
              "The inductors of the bits are lumped parts outside the drawn cores, simulated as an inductance in "
              "series with the resistance that gives a Q of 10 at 2.4 GHz. The model has no self-resonance, so "
              "parts must be chosen to resonate well above the band, and the large low-pass return inductors "
@@ -655,7 +672,7 @@ def write_datasheet(configurations, root=ROOT):
                           "stretch goal missed, listed as " + row["name"] + "_stretch" if row.get("stretch")
                           else "missed, not in the list of open items"])
     silent = [[f"{row['config']}:{row['name']}", escape(row["text"])] for row in rows if not row["values"]]
-    text += ["## 9. Open items", "",
+    text += ["## 10. Open items", "",
              "The rows below are not met in this sign-off. Each gives its worst "
              "figure from this run and the reason recorded in the project's list of open items.",
              "",
@@ -671,7 +688,7 @@ def write_datasheet(configurations, root=ROOT):
                  table(["Row", "Reason"], silent),
                  ""]
     text += [
-             "## 10. Plots", "",
+             "## 11. Plots", "",
              "Figures 1 to 3 are drawn by `make plots` (indigo_vane/plots.py) from the run folders of the same "
              "sign-off run, which `make datasheet` runs first.",
              ""]

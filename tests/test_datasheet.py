@@ -169,6 +169,29 @@ def test_collect_small_project(cases):
     assert "| 3.500 deg " in table and "ss_hot" in table
 
 
+def test_tolerance_rows_have_their_own_group(cases, tmp_path):
+    project = tmp_path / "project"
+    shutil.copytree(cases / "datasheet_project", project)
+    config = project / "signoff/indigo_vane.toml"
+    config.write_text(config.read_text() + '\n[[spec]]\nname   = "tolerance_rms"\nfigure = "tolerance.rms_phase_err_deg"\n'
+                      'max    = 5\nunit   = "deg"\nabout  = "Inductor tolerance: worst RMS phase error"\n')
+    spec = project / "runs/indigo_vane/spec"
+    (spec / "values.csv").write_text((spec / "values.csv").read_text() + "tolerance_rms,ss_hot,5.25,deg,schematic\n")
+    (spec / "tolerance/ss_hot").mkdir(parents=True)
+    shutil.copy(spec / "states/tt/cells.spice", spec / "tolerance/ss_hot/cells.spice")
+    report = json.loads((project / "runs/indigo_vane/report.json").read_text())
+    report["checks"]["spec"]["items"].append({"name": "tolerance_rms", "status": "fail",
+                                              "text": "5.25 deg (at most 5) at ss_hot"})
+    (project / "runs/indigo_vane/report.json").write_text(json.dumps(report))
+    configurations = datasheet.collect(project, project / "runs")
+    grouped = datasheet.groups(configurations)
+    assert [entry["name"] for entry in grouped["tolerance"]] == ["tolerance_rms"]
+    assert not any(entry["name"] == "tolerance_rms" for entry in grouped["budgets"])
+    assert grouped["tolerance"][0]["source"] == "extracted bit cores, schematic gain stage, bias and drivers"
+    line = next(line for line in datasheet.results_table(configurations).splitlines() if "Inductor tolerance" in line)
+    assert [cell.strip() for cell in line.split("|")[2:6]] == ["at most 5", "5.250 deg", "ss_hot", "indigo_vane tolerance"]
+
+
 def test_row_unknown_to_the_configuration_fails(cases, tmp_path):
     project = tmp_path / "project"
     shutil.copytree(cases / "datasheet_project", project)
