@@ -158,8 +158,10 @@ order: netlist layout
 # the inductor tolerance cases, each case and netlist with its figures in the log
 tolerance: netlist layout
 	rm -rf build/tolerance/$(call corner_name,$(CORNER))
-	$(SIM) tolerance --corner $(call corner_name,$(CORNER)) $(at_args) --out build/tolerance/$(call corner_name,$(CORNER))
-	@sed -n '/^view /,/^worst s21_min_db/p' build/tolerance/$(call corner_name,$(CORNER))/spec/tolerance/*/command.log
+	@$(SIM) tolerance --corner $(call corner_name,$(CORNER)) $(at_args) --out build/tolerance/$(call corner_name,$(CORNER)); \
+	  status=$$?; \
+	  sed -n '/^view /,/^worst s21_min_db/p' build/tolerance/$(call corner_name,$(CORNER))/spec/tolerance/*/command.log; \
+	  exit $$status
 
 # ----------------------------------------------------------------------------
 # Datasheet from the last sign-off run of each configuration
