@@ -786,3 +786,177 @@ The first power bench averaged from 500 to 700 ns, which began only 14 ns after 
 now starts at 600 ns, and a ready later than 580 ns voids the run. No failure of the sequencer's
 logic or of the macro was met with the gate-level netlist. The wake-up bench keeps the sequencer in
 d_cosim.
+
+22. Inductor tolerance
+======================
+
+The inductors of the bits are lumped parts outside the drawn cores, so no corner moves them.
+Inductors made together track to about 3 percent in common and about 1 percent from one group to
+another. Each bit takes a factor for its high-pass shunt pair (tol_hp), its low-pass series inductor
+(tol_lp) and its low-pass return pair (tol_ret), and ``spice/indigo_vane.spice`` sets them from a
+common factor ltol and one factor a group, ltol45_hp to ltol90_ret.
+
+The tolerance bench (``indigo_vane/tolerance.py`` with ``benches/tolerance.sp``, or ``make
+tolerance``) is a command bench. Every case runs the eight words with the source's DC level at +1 uV
+and at -1 uV, and takes the states bench's figures at the worse sign. The cases are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Factors
+     - Netlists
+   * - nominal
+     - every factor 1
+     - both
+   * - common_up, common_down
+     - ltol 1.03 or 0.97
+     - both
+   * - ltol45_hp_up to ltol90_ret_down (18 cases)
+     - one group 1.01 or 0.99
+     - Magic's
+   * - combination
+     - every group at the 1 percent step that gave the higher RMS phase error alone
+     - both
+   * - mirror
+     - every group at the other step
+     - both
+
+The second netlist is Magic's with the metal4-over-metal3 capacitance that the extraction counts
+across each MIM top plate taken off (section 15). For a top plate of w by l um it is 0.08403 (w -
+0.4)(l - 0.4) + 0.0908 ((w - 0.4) + (l - 0.4)) fF, which an extraction of the kit's cap_mim_m3_1
+alone gives for a square (52.8 fF on 24.4 um). The bench writes this netlist from the one that
+signoff gives at every run, taking the count off the wiring capacitor between the two plate nets
+of every MIM in the three cores. It fails if a MIM has no such capacitor, if a capacitor would go
+below zero, or if the cores hold no MIM. On the present cores it takes 178.8 fF off bit45 (six
+MIMs), 165.0 fF off bit180 and 128.1 fF off bit90 (four each).
+
+The first version reset the circuit before every word, as the states bench does. A reset reloads
+the whole netlist with the kit's models, and ngspice kept every plot, so at ss_hot the process grew
+to 8 GB and took 10.8 minutes. The words and the source's level are now set by alter, each case's
+factors by alterparam and a single reset, and the plots are destroyed after each wrdata. Every one
+of the 448 S-parameter files at ss_hot stayed the same, bit for bit, and the nominal case on
+Magic's netlist writes the same files as the states bench (``signoff sim signoff/indigo_vane.toml
+states --corner CORNER``) at tt, ss_cold, ss_hot and ff_cold, and files that differ by at most 1 in
+the eleventh digit at ff_hot. Magic's netlist runs in two decks, because the combination is picked
+from its own single-group cases, and the second netlist in one.
+
+The table gives the figures of ``make tolerance CORNER=CORNER`` (``signoff sim
+signoff/indigo_vane.toml tolerance --corner CORNER``) at the five corners. They come from the
+extracted cores (capacitance only) with the gain stage, bias generator and drivers from their
+schematics. Each worst figure names the case that set it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Netlist
+     - Nominal RMS (deg)
+     - Worst RMS (deg)
+     - Amplitude variation (dB)
+     - S11 (dB)
+     - S22 (dB)
+     - S21 (dB)
+   * - tt
+     - Magic's
+     - 1.27
+     - 2.68 (combination)
+     - 0.43 (common_up)
+     - -12.90 (common_up)
+     - -16.62 (common_up)
+     - -0.46 (common_down)
+   * - tt
+     - without the count
+     - 1.27
+     - 2.69 (combination)
+     - 0.39 (combination)
+     - -13.00 (common_up)
+     - -16.63 (common_up)
+     - -0.45 (common_down)
+   * - ss_cold
+     - Magic's
+     - 2.19
+     - 3.62 (combination)
+     - 0.73 (common_up)
+     - -11.42 (common_up)
+     - -17.20 (common_up)
+     - 0.34 (common_up)
+   * - ss_cold
+     - without the count
+     - 1.35
+     - 2.80 (combination)
+     - 0.65 (common_up)
+     - -11.88 (common_up)
+     - -17.21 (common_up)
+     - 0.43 (common_up)
+   * - ss_hot
+     - Magic's
+     - 3.80
+     - 5.27 (combination)
+     - 0.94 (common_up)
+     - -10.06 (common_up)
+     - -17.73 (combination)
+     - -2.46 (common_up)
+   * - ss_hot
+     - without the count
+     - 2.88
+     - 4.35 (combination)
+     - 0.86 (common_up)
+     - -10.38 (common_up)
+     - -17.74 (combination)
+     - -2.34 (common_up)
+   * - ff_cold
+     - Magic's
+     - 1.27
+     - 2.66 (combination)
+     - 0.47 (common_down)
+     - -12.30 (common_up)
+     - -13.70 (common_up)
+     - 0.46 (common_down)
+   * - ff_cold
+     - without the count
+     - 1.51
+     - 2.98 (mirror)
+     - 0.64 (common_down)
+     - -12.12 (common_up)
+     - -13.69 (common_up)
+     - 0.34 (common_down)
+   * - ff_hot
+     - Magic's
+     - 2.20
+     - 3.65 (combination)
+     - 0.45 (mirror)
+     - -13.13 (common_up)
+     - -15.93 (common_up)
+     - -2.92 (common_down)
+   * - ff_hot
+     - without the count
+     - 3.15
+     - 4.64 (combination)
+     - 0.45 (mirror)
+     - -12.86 (common_down)
+     - -15.93 (common_up)
+     - -2.92 (common_down)
+
+The single groups point to the same pattern in all three bits. At ss_cold, ss_hot and ff_hot the
+combination takes every high-pass shunt pair 1 percent low and every low-pass inductor and return
+pair 1 percent high, and at tt and ff_cold the reverse. The second netlist lowers the nominal RMS
+phase error at the slow corners and raises it at the fast ones (3.15 against 2.20 degrees at
+ff_hot), because bit180's MIMs were trimmed to Magic's count.
+
+tolerance_rms misses at ss_hot, where the combination on Magic's netlist gives 5.27 degrees against
+the specification's 5. The trim of section 15 holds the macro at 3.80 degrees there, and bit180's
+low-pass series inductor alone moves it to 4.35 degrees at +1 percent and 3.26 at -1 percent. The
+same inductor 3 percent high gives 5.47 degrees, from a run of the tolerance deck with ltol180_lp
+at 1.03 alone at ss_hot, outside signoff with its header and start-up file. The project budget
+tolerance_rms_budget of 3.5 degrees misses at ss_cold (3.62), ss_hot (5.27) and ff_hot (4.64 on the
+second netlist). The other four rows hold at every corner. The fix is a redesign of the bits
+(values and MIM sizes) on the physical MIM value, which has not been made, so both rows stay in
+``signoff/pending``.
+
+The bench took 255 s at tt, 70 s at ss_cold, 71 s at ss_hot, 420 s at ff_cold and 65 s at ff_hot,
+by its own count, with two or three corners at once on a shared machine. At tt and ff_cold every
+operating point of the macro needs gmin stepping, in the states bench as well. Without the ``op``
+line ahead of each S-parameter analysis the nominal case at ff_cold wrote the same files in 8.1 s
+against 13.7 s, but the line stays, so that the bench runs the states bench's analyses and logs the
+switches' drain-source voltages.
