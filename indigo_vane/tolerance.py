@@ -10,13 +10,17 @@ import time
 from pathlib import Path
 
 from . import states
-from .order import check_log, environment
+from .order import FAILURE, environment
 from .runs import CORES
 from .sdata import MeasurementError, print_figure, run_folder
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATE = ROOT / "benches" / "tolerance.sp"
 TIMEOUT_S = 1500
+
+# the order bench's failures, and control-block slips that ngspice only reports
+CONTROL_FAILURE = re.compile(r"no such (command|file|vector|device)|not found|not available|undefined parameter",
+                             re.IGNORECASE)
 
 # ----------------------------------------------------------------------------
 # Cases
@@ -257,6 +261,13 @@ def simulate(folder, name, netlist, cases):
         raise MeasurementError(f"{deck.name}: ngspice exit status {result.returncode}, log in {log}")
     check_log(log)
     return {case: run / case for case in cases}
+
+
+def check_log(log):
+    failures = [line.strip() for line in Path(log).read_text().splitlines()
+                if FAILURE.search(line) or CONTROL_FAILURE.search(line)]
+    if failures:
+        raise MeasurementError(f"{Path(log).name}: {failures[0]}")
 
 
 def clear_outputs(folder):

@@ -179,6 +179,25 @@ def test_case_that_did_not_run_fails(tmp_path):
 
 
 # ----------------------------------------------------------------------------
+# Simulator log
+# ----------------------------------------------------------------------------
+def test_clean_log_passes(tmp_path):
+    log = tmp_path / "deck.log"
+    log.write_text("Warning: redefinition of .subckt ind_q10, ignored\nNote: Starting dynamic gmin stepping\n"
+                   "tolerance case nominal\nNo. of Data Rows : 21\n")
+    tolerance.check_log(log)
+
+
+@pytest.mark.parametrize("line", ["Error: parameter 'ltol45_mid' not found,", "alterr: no such command available in ngspice",
+                                  "nominal/state0_pos.txt: No such file or directory", "run simulation(s) aborted"])
+def test_failed_log_fails(tmp_path, line):
+    log = tmp_path / "deck.log"
+    log.write_text(f"tolerance case nominal\n{line}\n")
+    with pytest.raises(MeasurementError):
+        tolerance.check_log(log)
+
+
+# ----------------------------------------------------------------------------
 # Deck and environment
 # ----------------------------------------------------------------------------
 def test_deck_sets_every_factor(tmp_path, monkeypatch):
