@@ -40,6 +40,10 @@ LOSS_DB       = {45: 1.5, 180: 2.5, 90: 2.0}
 AIM_TOLERANCE_DEG = 3.5
 AIM_NOMINAL_DEG   = 2.5
 
+# every combination of the bits' modes, nominal parts: the specification's
+# 5 degrees less a margin for the model
+MODES_LIMIT_DEG = 4.5
+
 # weight of the bit budgets' shortfalls against the macro's RMS phase error
 BUDGET_WEIGHT = 20.0
 BUDGET_MARGIN = 0.9
@@ -211,8 +215,14 @@ def chain(bits, stage):
 # ----------------------------------------------------------------------------
 # Cases of one design
 # ----------------------------------------------------------------------------
+# In the macro every switch follows the source's DC sign, so each tolerance case is
+# judged with all three bits in the mode of one sign, as the states bench runs them.
+# The case "modes" takes every combination of the bits' modes with nominal parts.
+UNIFORM = [0, 7]
+
+
 def case_figures(surrogate, drawings):
-    """Worst over switch modes of every tolerance case and view at every corner.
+    """Worst over the source signs of every tolerance case and view at every corner.
 
     Returns {(corner, view, case): figures}; the combination case takes every group at the
     1 percent sign that raised the RMS phase error alone, and the mirror every sign reversed.
@@ -227,10 +237,12 @@ def case_figures(surrogate, drawings):
                 bits[step, view, key] = surrogate.bit(corner, step, drawings[step], view == "magic", VARIANTS[key])
             return bits[step, view, key]
 
-        def run(view, keys):
+        def run(view, keys, combinations=UNIFORM):
             values = macro_figures(chain({step: bit(step, view, key) for step, key in zip(STEPS, keys)}, stage))
-            return {name: (float(np.min(value)) if name == "s21_db" else float(np.max(value)))
+            return {name: (float(np.min(value[combinations])) if name == "s21_db" else float(np.max(value[combinations])))
                     for name, value in values.items()}
+
+        results[corner, "magic", "modes"] = run("magic", ("nominal",) * 3, slice(None))
 
         for view in ("magic", "physical"):
             for case in ("nominal", "common+", "common-"):
@@ -284,15 +296,18 @@ def bit_budgets(surrogate, drawings):
 
 
 def summary(results):
-    worst = max(results.items(), key=lambda item: item[1]["rms_deg"])
+    cases = {key: value for key, value in results.items() if key[2] != "modes"}
+    worst = max(cases.items(), key=lambda item: item[1]["rms_deg"])
     nominal = max(value["rms_deg"] for (corner, view, case), value in results.items() if case == "nominal")
-    return worst, nominal
+    modes = max(value["rms_deg"] for (corner, view, case), value in results.items() if case == "modes")
+    return worst, nominal, modes
 
 
 def cost(surrogate, drawings, budget_weight=BUDGET_WEIGHT):
     results = case_figures(surrogate, drawings)
-    (_, worst), nominal = summary(results)
-    total = worst["rms_deg"] + 0.5 * max(0.0, nominal - AIM_NOMINAL_DEG)
+    (_, worst), nominal, modes = summary(results)
+    total = (worst["rms_deg"] + 0.5 * max(0.0, nominal - AIM_NOMINAL_DEG)
+             + 10.0 * max(0.0, modes - MODES_LIMIT_DEG))
     if budget_weight:
         budgets = bit_budgets(surrogate, drawings)
         total += budget_weight * float(np.sum(np.maximum(budgets, 0.0)))
@@ -381,15 +396,16 @@ def gather(out, corners=CORNERS):
 
 
 def report(results, label):
-    (worst_key, worst), nominal = summary(results)
-    print(f"{label}: worst RMS {worst['rms_deg']:.3f} deg at {' '.join(worst_key)}, worst nominal {nominal:.3f} deg")
+    (worst_key, worst), nominal, modes = summary(results)
+    print(f"{label}: worst RMS {worst['rms_deg']:.3f} deg at {' '.join(worst_key)}, worst nominal {nominal:.3f} deg,"
+          f" worst over modes {modes:.3f} deg")
     for corner in CORNERS:
         rows = {key[1:]: value for key, value in results.items() if key[0] == corner}
         if not rows:
             continue
         line = f"  {corner:8}"
         for view in ("magic", "physical"):
-            values = [value["rms_deg"] for (each_view, _), value in rows.items() if each_view == view]
+            values = [value["rms_deg"] for (each_view, case), value in rows.items() if each_view == view and case != "modes"]
             line += f"  {view} nominal {rows[view, 'nominal']['rms_deg']:.3f} worst {max(values):.3f}"
         print(line)
 
