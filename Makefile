@@ -25,7 +25,7 @@ CONFIGS      := $(filter-out %.limits,$(basename $(notdir $(wildcard signoff/*.t
 STATES_OUT    = build/states/$(call corner_name,$(CORNER))$(if $(VDD),_vdd$(VDD))$(if $(TEMP),_temp$(TEMP))
 
 .PHONY: all help netlist rtl flow layout pex layout-png states bits order tolerance wakeup power \
-        powerdown noise p1db stability startup mismatch headroom mute optimize-bits \
+        powerdown noise p1db stability startup mismatch headroom mute optimize-bits centre-bits \
         datasheet plots test signoff clean
 
 all: netlist rtl layout flow
@@ -46,6 +46,8 @@ help:
 	@echo "make BENCH CORNER=...                     noise p1db stability"
 	@echo "                                          startup mismatch headroom mute"
 	@echo "make optimize-bits                        bit co-optimisation over the switch corners"
+	@echo "make centre-bits                          the bits centred on the macro cascade, from the"
+	@echo "                                          drawn cores; CENTRE_WRITE=1 writes the values"
 	@echo "make datasheet                            plots, doc/datasheet.md and the README results"
 	@echo "                                          from build/signoff/ (runs make signoff if absent)"
 	@echo "make plots                                doc/plot_*.png from the last sign-off run"
@@ -188,6 +190,12 @@ plots:
 # ----------------------------------------------------------------------------
 # Bit co-optimisation over the switch corners
 # ----------------------------------------------------------------------------
+# the three bits centred together on the macro cascade over corners, modes and
+# inductor tolerances, from the drawn cores' wiring (about 20 minutes on 4 cores)
+centre-bits: netlist layout
+	$(PYTHON) -m indigo_vane.centre_bits --json build/centre_bits/values.json --workers 4
+	$(if $(CENTRE_WRITE),$(PYTHON) -m indigo_vane.centre_bits --write build/centre_bits/values.json)
+
 optimize-bits: netlist layout
 	$(PYTHON) -m indigo_vane.optimize_bits --bit90-amp --json build/optimize_bits/values.json
 

@@ -14,7 +14,7 @@ from scipy.optimize import differential_evolution, minimize
 
 from . import model
 from .bits_network import BitDesign, Drawn, port_admittance
-from .bits_switch import read_corner
+from .bits_switch import read_corner, switch_figures
 from .optimize_bits import CORNERS, TYPICAL, gate_resistor, simulate
 from .parasitics import fit
 from .sdata import MeasurementError
@@ -272,10 +272,10 @@ def raising_sign(plus, minus):
     return 1 if plus >= minus else -1
 
 
-def bit_budgets(surrogate, drawings):
+def bit_budgets(surrogate, drawings, margin=BUDGET_MARGIN):
     """Shortfall of every bit budget that the design holds, less its margin, over corners and modes.
 
-    Each entry is the figure over its budget, less BUDGET_MARGIN: positive where the margin is
+    Each entry is the figure over its budget, less the margin: positive where the margin is
     eaten. The return loss budgets and bit180's step budget are left out, because no design of
     these arms meets them (design notes).
     """
@@ -285,13 +285,13 @@ def bit_budgets(surrogate, drawings):
             s = surrogate.bit(corner, step, drawings[step])
             gain = 20 * np.log10(np.abs(s[..., 1, 0]))
             imbalance = np.max(np.abs(gain[:, 0] - gain[:, 1]))
-            shortfalls.append(imbalance / IMBALANCE_DB - BUDGET_MARGIN)
+            shortfalls.append(imbalance / IMBALANCE_DB - margin)
             if step != 180:
                 step_phase = np.degrees(np.angle(s[:, 0, :, 1, 0] / s[:, 1, :, 1, 0]))
                 error = np.max(np.abs(np.mod(step_phase - step + 180.0, 360.0) - 180.0))
-                shortfalls.append(error / PHASE_DEG[step] - BUDGET_MARGIN)
+                shortfalls.append(error / PHASE_DEG[step] - margin)
             if corner == TYPICAL:
-                shortfalls.append(np.max(-gain[:, :, 10]) / LOSS_DB[step] - BUDGET_MARGIN)
+                shortfalls.append(np.max(-gain[:, :, 10]) / LOSS_DB[step] - margin)
     return np.array(shortfalls)
 
 
@@ -303,13 +303,13 @@ def summary(results):
     return worst, nominal, modes
 
 
-def cost(surrogate, drawings, budget_weight=BUDGET_WEIGHT):
+def cost(surrogate, drawings, budget_weight=BUDGET_WEIGHT, margin=BUDGET_MARGIN):
     results = case_figures(surrogate, drawings)
     (_, worst), nominal, modes = summary(results)
     total = (worst["rms_deg"] + 0.5 * max(0.0, nominal - AIM_NOMINAL_DEG)
              + 10.0 * max(0.0, modes - MODES_LIMIT_DEG))
     if budget_weight:
-        budgets = bit_budgets(surrogate, drawings)
+        budgets = bit_budgets(surrogate, drawings, margin)
         total += budget_weight * float(np.sum(np.maximum(budgets, 0.0)))
     return total
 
@@ -347,9 +347,9 @@ def bounds_of(reference):
 class Objective:
     """Cost of a search vector; a class, so that the search can share it among processes."""
 
-    def __init__(self, surrogate, reference, fixed_widths, budget_weight):
+    def __init__(self, surrogate, reference, fixed_widths, budget_weight, margin):
         self.surrogate, self.reference, self.fixed_widths = surrogate, reference, fixed_widths
-        self.budget_weight = budget_weight
+        self.budget_weight, self.margin = budget_weight, margin
 
     def full(self, vector):
         if not self.fixed_widths:
@@ -359,7 +359,7 @@ class Objective:
         return full
 
     def __call__(self, vector):
-        return cost(self.surrogate, drawings_of(self.full(vector), self.reference), self.budget_weight)
+        return cost(self.surrogate, drawings_of(self.full(vector), self.reference), self.budget_weight, self.margin)
 
 
 # every element but the switch widths
@@ -367,8 +367,8 @@ WIDTH_FREE = np.array([index for index in range(21) if index % 7 > 1])
 
 
 def search(surrogate, reference, iterations=DE_ITERATIONS, fixed_widths=False, workers=1,
-           budget_weight=BUDGET_WEIGHT, start=None):
-    objective = Objective(surrogate, reference, fixed_widths, budget_weight)
+           budget_weight=BUDGET_WEIGHT, margin=BUDGET_MARGIN, start=None):
+    objective = Objective(surrogate, reference, fixed_widths, budget_weight, margin)
     bounds, start = bounds_of(reference), vector_of(start or reference)
     if fixed_widths:
         bounds, start = [bounds[index] for index in WIDTH_FREE], start[WIDTH_FREE]
@@ -420,9 +420,9 @@ def sensitivities(surrogate, drawings):
                 for sign in (1, -1):
                     factors = tuple(1 + sign * SINGLE if place == index else 1.0 for place in range(3))
                     s = surrogate.bit(corner, step, drawings[step], True, factors)[0]
-                    steps[group, sign] = np.degrees(np.angle(s[0, :, 1, 0] / s[1, :, 1, 0]))
+                    steps[group, sign] = s[0, :, 1, 0] / s[1, :, 1, 0]
             for group in GROUPS:
-                slope = (steps[group, 1] - steps[group, -1]) / 2.0
+                slope = np.degrees(np.angle(steps[group, 1] / steps[group, -1])) / 2.0
                 table[corner, step, group] = float(slope[np.argmax(np.abs(slope))])
     return table
 
@@ -435,6 +435,33 @@ def substitute(text, pattern, replacement, path):
     if count == 0:
         raise MeasurementError(f"{path}: no match for {pattern}")
     return new
+
+
+def annotate(sheet, drawing, typical):
+    """The size notes beside each device of a core's schematic, after its values."""
+    lines, device = [], None
+    for line in sheet.splitlines():
+        if found := re.search(r"\{name=([MRC]\d+) ", line):
+            device = found.group(1)
+        nf = drawing.nf_hp if device in ("M1", "M2", "R1", "R2") else drawing.nf_lp
+        if re.match(r"^T \{[0-9.]+ kOhm, ", line):
+            resistance = typical.resistor(gate_resistor(nf * FINGER_UM, typical)[0])
+            line = re.sub(r"^T \{[0-9.]+ kOhm", f"T {{{resistance / 1e3:.2f} kOhm", line)
+        elif re.match(r"^T \{\d+ fingers of 5 um, Ron ", line):
+            ron = switch_figures(typical, nf * FINGER_UM)["ron_ohm"]
+            line = re.sub(r"^T \{\d+ fingers of 5 um, Ron [0-9.]+ ohm", f"T {{{nf} fingers of 5 um, Ron {ron:.1f} ohm", line)
+        elif line.startswith("T {c_hp "):
+            value = typical.mim_cap(drawing.side_hp, drawing.count_hp)
+            line = re.sub(r"^T \{[^}]*\}", f"T {{c_hp {value * 1e12:.3f} pF in {drawing.count_hp} squares facing "
+                          f"opposite ways, centred with the other bits on the macro}}", line)
+        elif line.startswith("T {c_lp "):
+            value = typical.mim_cap(drawing.side_lp)
+            line = re.sub(r"^T \{[^}]*\}", f"T {{c_lp {value * 1e12:.3f} pF a side, centred with the other bits on "
+                          f"the macro, return inductor tuned out}}", line)
+        line = line.replace("Element values come from indigo_vane.optimize_bits",
+                            "Element values come from indigo_vane.centre_bits")
+        lines.append(line)
+    return "\n".join(lines) + "\n"
 
 
 def write_sources(chosen, typical, root=ROOT):
@@ -457,7 +484,7 @@ def write_sources(chosen, typical, root=ROOT):
             for name in names[4:]:
                 sheet = substitute(sheet, rf"(name={name} model=cap_mim_m3_1 W=)\S+( L=)\S+",
                                    rf"\g<1>{side:.2f}\g<2>{side:.2f}", schematic)
-        schematic.write_text(sheet)
+        schematic.write_text(annotate(sheet, drawing, typical))
         deck = Path(root) / "spice" / f"bit{step}.spice"
         lines = deck.read_text()
         for prefix, group, value in (("xlhp[ab]", "hp", drawing.l_hp), ("xllp", "lp", drawing.l_lp),
@@ -468,23 +495,37 @@ def write_sources(chosen, typical, root=ROOT):
     cores.write_text(text)
 
 
+def read_json(path):
+    try:
+        return {int(step): Drawing(**values) for step, values in json.loads(Path(path).read_text()).items()}
+    except (OSError, ValueError, TypeError) as error:
+        raise MeasurementError(f"{path}: {error}") from None
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Centre the three bits on the macro cascade.")
     parser.add_argument("--out", default="build/centre_bits", help="folder for the characterisation runs")
     parser.add_argument("--iterations", type=int, default=DE_ITERATIONS)
+    parser.add_argument("--workers", type=int, default=1, help="processes of the search")
     parser.add_argument("--json", help="write the chosen values here")
     parser.add_argument("--evaluate", action="store_true", help="report the drawn values only")
     parser.add_argument("--write", help="write the values of this JSON file into the sources")
+    parser.add_argument("--start", help="start the search from the values of this JSON file")
+    parser.add_argument("--margin", type=float, default=BUDGET_MARGIN, help="bit budgets held to this fraction")
+    parser.add_argument("--budget-weight", type=float, default=BUDGET_WEIGHT, help="0 centres on the macro alone")
     arguments = parser.parse_args(argv)
     try:
         reference = read_drawings()
         if arguments.write:
-            chosen = {int(step): Drawing(**values) for step, values in json.loads(Path(arguments.write).read_text()).items()}
-            write_sources(chosen, read_corner(simulate("switch_char", TYPICAL, arguments.out)))
+            write_sources(read_json(arguments.write), read_corner(simulate("switch_char", TYPICAL, arguments.out)))
             return 0
+        start = read_json(arguments.start) if arguments.start else None
         surrogate = Surrogate(gather(arguments.out), reference)
         report(case_figures(surrogate, reference), "drawn")
-        chosen = reference if arguments.evaluate else search(surrogate, reference, arguments.iterations)
+        chosen = reference if arguments.evaluate else search(surrogate, reference, arguments.iterations,
+                                                             workers=arguments.workers,
+                                                             budget_weight=arguments.budget_weight,
+                                                             margin=arguments.margin, start=start)
         results = case_figures(surrogate, chosen)
         report(results, "chosen")
         for step in STEPS:

@@ -8,11 +8,11 @@
 xcore rfi rfo gh gl vss hp_a hp_b lp_a lp_b bit90_core
 
 * high-pass shunt inductors
-xlhpa hp_a vss ind_q10 l={4.86n*tol_hp}
-xlhpb hp_b vss ind_q10 l={4.86n*tol_hp}
+xlhpa hp_a vss ind_q10 l={4.75n*tol_hp}
+xlhpb hp_b vss ind_q10 l={4.75n*tol_hp}
 
 * low-pass series inductor and its returns to vss
-xllp  lp_a lp_b ind_q10 l={2.58n*tol_lp}
-xlrta lp_a vss  ind_q10 l={20.10n*tol_ret}
-xlrtb lp_b vss  ind_q10 l={20.10n*tol_ret}
+xllp  lp_a lp_b ind_q10 l={2.66n*tol_lp}
+xlrta lp_a vss  ind_q10 l={24.38n*tol_ret}
+xlrtb lp_b vss  ind_q10 l={24.38n*tol_ret}
 .ends bit90
