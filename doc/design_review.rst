@@ -188,3 +188,62 @@ case with its fix and the run or row that covers it.
        builds the sequencer, targets not built yet exit 2 with a message, and ``make help`` lists
        the targets.
      - ``.ci/run`` runs the main job on its clean clone after the tests.
+
+4. Findings on the drawn cores, model, flow and datasheet
+=========================================================
+
+The landing with the drawn cores, the cascade model, the sequencer's flow and the datasheet was read
+from a fresh clone, and copies of the states decks were rerun with one element changed at a time.
+The table lists each failing case with its fix and the run or row that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 32 26
+
+   * - ID
+     - Failing case
+     - Fix
+     - Run and cover
+   * - RV-7
+     - No bench moved an inductor. At ss_hot, bit180's low-pass series inductor 3 percent high
+       gave 5.50 degrees of RMS phase error against 5, and the worst 1 percent combination of
+       groups 5.27 degrees.
+     - Every inductor group of a bit takes a tolerance factor. The tolerance bench runs the
+       common 3 percent shifts, each group alone at 1 percent, and the worst combination with its
+       mirror, at every corner, and the bits are centred over these cases. The datasheet gives the
+       inductors as effective values at 2.4 GHz with the tolerance that the design holds.
+     - tolerance_rms, tolerance_amp_var, tolerance_s11, tolerance_s22, tolerance_s21 and the
+       project budget tolerance_rms_budget (tolerance bench, every corner). The worst case is now
+       4.48 degrees (ff_hot); the 3.5 degree budget stays open. Design notes, sections 22 and 23.
+   * - RV-8
+     - Magic counts metal4 over metal3 across every MIM top plate, about 4.5 percent of each MIM,
+       and bit180 had been trimmed 6 percent to that netlist.
+     - The bits are designed on the MIM's physical value with the count as an option of the
+       model, and the tolerance bench writes a second netlist without the count from the one that
+       signoff gives, at every run. No trim is made after layout.
+     - The tolerance rows on both netlists; design notes, sections 22 and 23.
+   * - RV-9
+     - The RMS phase error spanned 1.27 (tt) to 3.80 degrees (ss_hot), and 1 percent of bit180's
+       MIMs moved the macro by about 0.5 degree.
+     - The three bits are centred together on the macro cascade, from the drawn cores' fitted
+       wiring, over the five corners, both netlists, the switch modes and the tolerance cases, and
+       redrawn. bit180's topology was kept; T sections or two sections an arm were not tried.
+     - rms_phase_error (states bench, 2.30 to 2.96 degrees over the corners) and the tolerance
+       rows; ``make centre-bits``; design notes, section 23.
+   * - RV-10
+     - Unmuting puts 0.32 V (ff_cold) and 0.21 V (tt) on rfout against 35 mV of signal, and en
+       falling about 0.1 V.
+     - Open. It is taken with the drawn gain stage, bias generator and drivers.
+     - None yet.
+   * - RV-11
+     - The records presented the switch mode as a dependence on the user's DC level, the noise
+       figure's min and max were its best and worst states at tt, and the bit loss rows were
+       judged at tt while DR-11 stated them at the worst corner.
+     - The mode is recorded as an ambiguity of the model at zero Vds, bounded by the worse source
+       sign and checked against modes forced by 10 nA at n1, n2 and n3. Datasheet ranges are taken
+       over corners only, with the states' spread stated apart, and the noise figure is printed at
+       every corner. DR-11 is restated: the bit losses are allocated at tt, and the chain holds
+       the worst corner's loss.
+     - modes_bounded (modes bench, ss_hot and ff_hot), noise_figure_corners (noise bench, every
+       corner), chain_s21_allocation (states bench, every corner); datasheet sections 4 and 9.2;
+       design notes, section 23.

@@ -143,6 +143,13 @@ MIMs, and print every case with its figures (the run folder is build/tolerance/C
 
     make tolerance CORNER=ss_hot
 
+Centre the three bits together on the macro cascade over the five corners, both netlists, the
+switch modes and the tolerance cases, from the wiring fitted to the drawn cores, and write the
+chosen values into the layout script, the schematics and the bit decks (about 20 minutes on four
+cores; redraw with `make layout` after it):
+
+    make centre-bits CENTRE_WRITE=1
+
 Take the sequencer through the stock OpenROAD flow (build/flow/, never committed) and write its
 routed netlist as a SPICE subcircuit on the kit's cells, which the power benches simulate:
 
