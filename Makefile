@@ -37,7 +37,7 @@ help:
 	@echo "                                          Touchstone files in build/states/CORNER/"
 	@echo "make bits CORNER=ff                       each bit alone, both states, 50 ohm"
 	@echo "make order CORNER=ss_hot                  cascade model over every bit order and flip"
-	@echo "make wakeup CORNER=tt                     tone through the enable release"
+	@echo "make wakeup CORNER=tt                     tone through both enable releases"
 	@echo "make layout                               the three bit cores drawn in Magic"
 	@echo "make pex                                  states on the extracted cores and schematic"
 	@echo "make layout-png                           pictures of the cores in doc/"
@@ -143,8 +143,9 @@ states: netlist layout
 	$(SIM) states --corner $(call corner_name,$(CORNER)) $(at_args) -j 2 --out $(STATES_OUT)
 	$(PYTHON) -m indigo_vane.states_report $(STATES_OUT) --label $(notdir $(STATES_OUT))
 
+# both releases of en: after a clock edge, and after power-down from the active state
 wakeup: netlist rtl layout
-	$(SIM) $@ --corner $(call corner_name,$(CORNER)) $(at_args)
+	$(SIM) wakeup wakeup_pd --corner $(call corner_name,$(CORNER)) $(at_args)
 
 # the cascade model against the macro, and its ranking of bit orders and flips
 order: netlist layout

@@ -17,16 +17,14 @@ vdd     vdd     0  {vdd}
 vclk    clksrc  0  pulse(0 {vdd} 5n 200p 200p 9.8n 20n)
 rclk    clksrc  clk  50
 
-* en released twice with word 7, steps to words 1 and 2 while ready after
-* the first release. The first release comes 0.5 ns after a clock edge, so
-* the clock gate waits almost a whole period; the second comes 1 ns before an
-* edge, after 800 ns of power-down.
+* en released with word 7, which steps to 1 and 2 while ready. The release
+* comes 0.5 ns after a clock edge, so the clock gate waits almost a whole
+* period. The other phase is the release of the wakeup_pd bench.
 vrst    rstsrc  0  pwl(0 0 20n 0 20.2n {vdd})
-ven     ensrc   0  pwl(0 0 105.5n 0 105.7n {vdd} 1200n {vdd} 1200.2n 0
-+                      2003.8n 0 2004n {vdd})
-vph2    ph2src  0  pwl(0 {vdd} 600n {vdd} 600.2n 0 1300n 0 1300.2n {vdd})
-vph1    ph1src  0  pwl(0 {vdd} 600n {vdd} 600.2n 0 900n 0 900.2n {vdd})
-vph0    ph0src  0  pwl(0 {vdd} 900n {vdd} 900.2n 0 1300n 0 1300.2n {vdd})
+ven     ensrc   0  pwl(0 0 25.5n 0 25.7n {vdd})
+vph2    ph2src  0  pwl(0 {vdd} 520n {vdd} 520.2n 0)
+vph1    ph1src  0  pwl(0 {vdd} 520n {vdd} 520.2n 0 720n 0 720.2n {vdd})
+vph0    ph0src  0  pwl(0 {vdd} 720n {vdd} 720.2n 0)
 rrst    rstsrc  rst_n  50
 ren     ensrc   en     50
 rph2    ph2src  ph2    50
@@ -52,7 +50,7 @@ xdut rfin rfout vdd 0 bias_en amp_on d45 d180 d90 indigo_vane
 set wr_singlescale
 set wr_vecnames
 save v(rfsrc) v(rfin) v(rfout) v(vdd) v(en) v(bias_en) v(amp_on) v(d45) v(d90) v(d180) v(ready)
-tran 10p 2560n 0 10p
+tran 10p 1020n 0 10p
 wrdata wakeup.txt v(rfsrc) v(rfin) v(rfout) v(vdd) v(en) v(bias_en) v(amp_on) v(d45) v(d90) v(d180) v(ready)
 .endc
 .end

@@ -1,6 +1,7 @@
 # ============================================================================
 # wakeup.py  wake-up time and phase mapping of the tone
 # ============================================================================
+import argparse
 import sys
 
 import numpy as np
@@ -8,13 +9,17 @@ import numpy as np
 from .phase import wrap_error
 from .sdata import MeasurementError, print_figure, read_wrdata, run_folder
 
-RECORD = "wakeup.txt"
 COLUMNS = ["v(rfsrc)", "v(rfin)", "v(rfout)", "v(vdd)", "v(en)", "v(bias_en)",
            "v(amp_on)", "v(d45)", "v(d90)", "v(d180)", "v(ready)"]
 SWITCH_LINES = ["v(d45)", "v(d90)", "v(d180)"]
 
-# words applied after each release of en, in the bench's order
-RELEASES = ((7, 1, 2), (7,))
+# each bench's record, the words applied after its release of en, and the
+# power-down that must come ahead of the release
+BENCHES = {
+    "wakeup":    {"record": "wakeup.txt",    "words": (7, 1, 2), "power_down_s": 0.0},
+    "wakeup_pd": {"record": "wakeup_pd.txt", "words": (7,),      "power_down_s": 300e-9},
+}
+RECORD = BENCHES["wakeup"]["record"]
 STEP_DEG = 45.0
 
 GAIN_BAND_DB = 0.5
@@ -52,38 +57,45 @@ def logic_threshold(vectors):
     return threshold
 
 
-def releases(time, vectors, plan=RELEASES):
-    """Each release of en: its start and end, and the segments in which one word is applied.
+def release(time, vectors, words=BENCHES["wakeup"]["words"], power_down_s=0.0):
+    """The release of en: its time, its end and the segments in which one word is applied.
 
-    A segment runs from unmute or a word step on the switch lines to the next step, the fall of en
-    or the end of the record.
+    The release ends at the next fall of en or the end of the record. A segment runs from unmute or
+    a word step on the switch lines to the next step or the end of the release. With power_down_s,
+    the record must start awake (en and amp_on high) and en must be low for at least that long
+    ahead of the release.
     """
     threshold = logic_threshold(vectors)
     rises = crossings(time, vectors["v(en)"], threshold, +1)
     falls = crossings(time, vectors["v(en)"], threshold, -1)
-    if len(rises) != len(plan):
-        raise MeasurementError(f"en rises {len(rises)} times, expected {len(plan)}")
+    if len(rises) != 1:
+        raise MeasurementError(f"en rises {len(rises)} times, expected once")
+    enable = float(rises[0])
+    if power_down_s > 0:
+        if not (vectors["v(en)"][0] > threshold and vectors["v(amp_on)"][0] > threshold):
+            raise MeasurementError("the record does not start awake with en and amp_on high")
+        earlier = falls[falls < enable]
+        if len(earlier) == 0 or enable - earlier[-1] < power_down_s:
+            raise MeasurementError(f"en is low for less than {power_down_s * 1e9:.0f} ns ahead of its "
+                                   f"release at {enable * 1e9:.1f} ns")
+
+    later = falls[falls > enable]
+    end = float(later[0]) if len(later) else float(time[-1])
     unmutes = crossings(time, vectors["v(amp_on)"], threshold, +1)
+    unmute = unmutes[(unmutes > enable) & (unmutes < end)]
+    if len(unmute) == 0:
+        raise MeasurementError(f"amp_on never rises after en at {enable * 1e9:.1f} ns")
     changes = np.sort(np.concatenate(
         [crossings(time, vectors[name], threshold, 0) for name in SWITCH_LINES]))
-
-    found = []
-    for enable, words in zip(rises, plan):
-        later = falls[falls > enable]
-        end = float(later[0]) if len(later) else float(time[-1])
-        unmute = unmutes[(unmutes > enable) & (unmutes < end)]
-        if len(unmute) == 0:
-            raise MeasurementError(f"amp_on never rises after en at {enable * 1e9:.1f} ns")
-        moves = changes[(changes > unmute[0] + STEP_GROUP_S) & (changes < end)]
-        steps = [float(moment) for index, moment in enumerate(moves)
-                 if index == 0 or moment - moves[index - 1] > STEP_GROUP_S]
-        if len(steps) != len(words) - 1:
-            raise MeasurementError(f"{len(steps)} word steps after en at {enable * 1e9:.1f} ns, "
-                                   f"expected {len(words) - 1}")
-        starts = [float(unmute[0])] + steps
-        found.append({"enable": float(enable), "end": end, "words": words,
-                      "segments": list(zip(starts, steps + [end]))})
-    return found
+    moves = changes[(changes > unmute[0] + STEP_GROUP_S) & (changes < end)]
+    steps = [float(moment) for index, moment in enumerate(moves)
+             if index == 0 or moment - moves[index - 1] > STEP_GROUP_S]
+    if len(steps) != len(words) - 1:
+        raise MeasurementError(f"{len(steps)} word steps after en at {enable * 1e9:.1f} ns, "
+                               f"expected {len(words) - 1}")
+    starts = [float(unmute[0])] + steps
+    return {"enable": enable, "end": end, "words": tuple(words),
+            "segments": list(zip(starts, steps + [end]))}
 
 
 # ----------------------------------------------------------------------------
@@ -184,7 +196,8 @@ def ready_margins(windows, release, finals, rises, falls):
     A window is unsettled before unmute, across a word step, and wherever it lies outside the band
     of its segment. Each time ready rises it must follow the last unsettled window, and each time it
     falls it must come before the next one. An unsettled window while ready is high counts against
-    the rise in the first half of that time and against the fall in the second.
+    the rise in the first half of that time and against the fall in the second. Where ready stays
+    high to the end of the release, every unsettled window after the rise counts against the rise.
     """
     centre, first, last, response = windows
     enable, end, segments = release["enable"], release["end"], release["segments"]
@@ -200,9 +213,9 @@ def ready_margins(windows, release, finals, rises, falls):
                                f"expected {len(segments)}, once after unmute and after each step")
     after_settled, ahead = [], []
     for rise in rises:
-        later = falls[falls > rise]
-        fall = min(float(later[0]), end) if len(later) else end
-        middle = 0.5 * (rise + fall)
+        later = falls[(falls > rise) & (falls < end)]
+        fall = float(later[0]) if len(later) else end
+        middle = 0.5 * (rise + fall) if len(later) else end
         before = unsettled[unsettled <= middle]
         if len(before) == 0:
             raise MeasurementError(f"no muted output between en and ready at {rise * 1e9:.1f} ns")
@@ -227,52 +240,56 @@ def distinct_times(time, vectors):
     return time[keep], {name: np.asarray(values)[keep] for name, values in vectors.items()}
 
 
-def measure(time, vectors, plan=RELEASES):
+def measure(time, vectors, words=BENCHES["wakeup"]["words"], power_down_s=0.0):
     time, vectors = distinct_times(time, vectors)
-    found = releases(time, vectors, plan)
+    found = release(time, vectors, words, power_down_s)
     windows = demodulate(time, vectors["v(rfsrc)"], vectors["v(rfout)"])
     record_end = float(windows[2][-1])
     threshold = logic_threshold(vectors)
     rises = crossings(time, vectors["v(ready)"], threshold, +1)
     falls = crossings(time, vectors["v(ready)"], threshold, -1)
 
-    wakes, switches, after_settled, ahead, readies, mappings = [], [], [], [], [], []
-    for release in found:
-        segments = [(start, min(stop, record_end)) for start, stop in release["segments"]]
-        release["segments"] = segments
-        finals = [settled(windows, start, stop) for start, stop in segments]
-        wakes.append(settle_time(windows, release["enable"], segments[0][1], finals[0])
-                     - release["enable"])
-        for (start, stop), final in zip(segments[1:], finals[1:]):
-            switches.append(settle_time(windows, start, stop, final) - start)
-        if len(finals) > 1:
-            mappings.append(mapping_error(finals, release["words"]))
-        rise_margins, fall_margins, ready = ready_margins(windows, release, finals, rises, falls)
-        after_settled += rise_margins
-        ahead += fall_margins
-        readies.append(ready)
-        print(f"wakeup: en at {release['enable'] * 1e9:.2f} ns, settled after "
-              f"{wakes[-1] * 1e9:.2f} ns, ready after {ready * 1e9:.2f} ns, ready follows the band by "
-              f"{min(rise_margins) * 1e9:.2f} ns or more", file=sys.stderr)
-    if not switches or not mappings or not ahead:
-        raise MeasurementError("no word step while ready")
-    return {
-        "wake_ns": 1e9 * max(wakes),
-        "ready_ns": 1e9 * max(readies),
-        "ready_after_settled_ns": 1e9 * min(after_settled),
-        "ready_lead_ns": 1e9 * min(ahead),
-        "switch_ns": 1e9 * max(switches),
-        "map_err_deg": max(mappings),
+    enable = found["enable"]
+    segments = [(start, min(stop, record_end)) for start, stop in found["segments"]]
+    found["segments"] = segments
+    finals = [settled(windows, start, stop) for start, stop in segments]
+    wake = settle_time(windows, enable, segments[0][1], finals[0]) - enable
+    rise_margins, fall_margins, ready = ready_margins(windows, found, finals, rises, falls)
+    print(f"wakeup: en at {enable * 1e9:.2f} ns, settled after {wake * 1e9:.2f} ns, ready after "
+          f"{ready * 1e9:.2f} ns, ready follows the band by {min(rise_margins) * 1e9:.2f} ns or more",
+          file=sys.stderr)
+    figures = {
+        "wake_ns": 1e9 * wake,
+        "ready_ns": 1e9 * ready,
+        "ready_after_settled_ns": 1e9 * min(rise_margins),
     }
+    if len(words) == 1:
+        return figures
+
+    switches = [settle_time(windows, start, stop, final) - start
+                for (start, stop), final in zip(segments[1:], finals[1:])]
+    if not fall_margins:
+        raise MeasurementError("ready never falls ahead of a word step")
+    figures.update({
+        "ready_lead_ns": 1e9 * min(fall_margins),
+        "switch_ns": 1e9 * max(switches),
+        "map_err_deg": mapping_error(finals, words),
+    })
+    return figures
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m indigo_vane.wakeup")
+    parser.add_argument("bench", nargs="?", default="wakeup", choices=sorted(BENCHES),
+                        help="the bench whose record is read (wakeup)")
+    bench = BENCHES[parser.parse_args(argv).bench]
+
     # Floating-point faults are raised, not warned, because a warning echoes
     # a source line whose "name = value" would be read as a figure.
     try:
         with np.errstate(all="raise"):
-            time, vectors = read_wrdata(run_folder() / RECORD, COLUMNS, complex_values=False)
-            figures = measure(time, vectors)
+            time, vectors = read_wrdata(run_folder() / bench["record"], COLUMNS, complex_values=False)
+            figures = measure(time, vectors, bench["words"], bench["power_down_s"])
         for name, value in figures.items():
             print_figure(name, value)
     except (MeasurementError, FloatingPointError) as error:
