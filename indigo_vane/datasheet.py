@@ -26,6 +26,7 @@ PLOTS = {
     "sparameters": "plot_sparameters.png",
     "wakeup":      "plot_wakeup.png",
 }
+WAKE_BENCHES = ("wakeup", "wakeup_pd")
 INDUCTOR_ROLES = {"lhp": "high-pass shunt", "llp": "low-pass series", "lrt": "low-pass return"}
 
 
@@ -315,7 +316,7 @@ def core_table(configurations):
 # Document
 # ----------------------------------------------------------------------------
 GROUPS = ("specification", "budgets", "logic", "crossings", "cores", "others", "timing", "mismatch", "order")
-SECTION_BENCHES = {"timing": ("wakeup", "powerdown"), "mismatch": ("mismatch",), "order": ("order",),
+SECTION_BENCHES = {"timing": ("wakeup", "wakeup_pd", "powerdown"), "mismatch": ("mismatch",), "order": ("order",),
                    "logic": ("seq", "seq_routed", "flow")}
 
 
@@ -348,14 +349,23 @@ def write_datasheet(configurations, root=ROOT):
 
     rms_row = next(row for row in macro["rows"] if row["figure"] == "states.rms_phase_err_deg")
     worst_rms = runs.worst_corner(macro["figures"], rms_row["name"], rms_row.get("min"), rms_row.get("max"))
-    wake_row = next(row for row in macro["rows"] if row["figure"] == "wakeup.wake_ns")
-    worst_wake = runs.worst_corner(macro["figures"], wake_row["name"], wake_row.get("min"), wake_row.get("max"))
+    worst_wake = {}
+    for bench in WAKE_BENCHES:
+        wake_row = next(row for row in macro["rows"] if row["figure"] == f"{bench}.wake_ns")
+        worst_wake[bench] = runs.worst_corner(macro["figures"], wake_row["name"], wake_row.get("min"),
+                                              wake_row.get("max"))
 
-    def worst_of(figure):
-        row = row_with_figure(configurations, figure)
-        if row is None:
-            return None
-        return row_summary(row)["worst"]
+    def worst_of(*figures):
+        """Worst value of the rows on these figures, with its corner, or None if one has no value."""
+        found = []
+        for figure in figures:
+            row = row_with_figure(configurations, figure)
+            if row is None:
+                return None
+            found.append((row_summary(row)["worst"], row))
+        values = [worst["value"] for worst, _ in found]
+        chosen = runs.worst(values, found[0][1].get("min"), found[0][1].get("max"))
+        return next(worst for worst, _ in found if worst["value"] == chosen)
 
     corners = [corner["name"] for corner in macro["corners"]]
     corner_rows = [[corner["name"], corner["process"], f"{corner['vdd']:.2f}", f"{corner['temp']:g}",
@@ -521,11 +531,11 @@ def write_datasheet(configurations, root=ROOT):
                  ""]
 
     # timing
-    wake = worst_of("wakeup.wake_ns")
-    ready = worst_of("wakeup.ready_ns")
+    wake = worst_of(*(f"{bench}.wake_ns" for bench in WAKE_BENCHES))
+    ready = worst_of(*(f"{bench}.ready_ns" for bench in WAKE_BENCHES))
     switching = worst_of("wakeup.switch_ns")
     lead = worst_of("wakeup.ready_lead_ns")
-    after = worst_of("wakeup.ready_after_settled_ns")
+    after = worst_of(*(f"{bench}.ready_after_settled_ns" for bench in WAKE_BENCHES))
     text += ["## 5. Wake-up, power-down and switching", "",
              "When en rises, the clock gate passes the clock and a two-flop synchroniser raises bias_en. The "
              "sequencer holds state 0 with amp_on low for 12 gated cycles while the bias settles, then drives "
@@ -555,14 +565,18 @@ def write_datasheet(configurations, root=ROOT):
         text += ["The power and powerdown testbenches still hold the analog macro alone, without the sequencer's "
                  "gate-level netlist, so the power-down current below leaves out the sequencer (section 9).",
                  ""]
-    text += ["The wake-up testbench releases en twice, 0.5 ns after a clock edge and about 1.2 ns before one, "
-             "and its figures are the worse release. The rows are listed below.",
+    text += ["The wakeup testbench releases en 0.5 ns after a clock edge, so that the clock gate waits almost "
+             "a whole period, and steps the word from 7 to 1 and 2 while ready. The wakeup_pd testbench starts "
+             "from the active operating point with word 2, drops en, holds the macro in power-down for 304 ns and "
+             "releases en with word 7 about 1 ns before a clock edge. The rows are listed below.",
              "",
              characteristics(timing),
              "",
-             f"Figure 3 shows the wake-up testbench at {worst_wake}, its worst corner for the wake-up time.",
+             f"Figure 3 shows the wakeup testbench at {worst_wake['wakeup']} and the wakeup_pd testbench at "
+             f"{worst_wake['wakeup_pd']}, the worst corner of each for the wake-up time.",
              "",
-             f"![Figure 3. Wake-up at {worst_wake}]({PLOTS['wakeup']})",
+             f"![Figure 3. Wake-up at {worst_wake['wakeup']} and after power-down at "
+             f"{worst_wake['wakeup_pd']}]({PLOTS['wakeup']})",
              ""]
 
     # mismatch

@@ -22,6 +22,8 @@ SIZE_IN = (8.0, 5.0)
 DPI = 100
 STATE_COLOURS = matplotlib.colormaps["tab10"].colors[:8]
 LOGIC_LINES = ["v(en)", "v(bias_en)", "v(amp_on)", "v(d45)", "v(d90)", "v(d180)", "v(ready)"]
+WAKE_FIGURES = [f"{bench}.wake_ns" for bench in wakeup.BENCHES]
+WAKE_TITLES = {"wakeup": "release after a clock edge", "wakeup_pd": "release after power-down"}
 
 matplotlib.rcParams.update({"font.size": 8, "axes.titlesize": 8, "axes.labelsize": 8, "legend.fontsize": 7,
                      "lines.linewidth": 1.0, "axes.grid": True, "grid.linewidth": 0.4})
@@ -38,15 +40,15 @@ def row_of(configuration, figure):
 
 
 def chosen_corners(root, signoff):
-    """The macro's run folder, the worst RMS phase error corner and the worst wake-up corner."""
+    """The macro's run folder and the worst corners of the RMS phase error and of each wake-up time."""
     configuration = runs.read_configuration(root, Path(root) / "signoff" / f"{MACRO}.toml")
     folder = Path(signoff) / MACRO
     figures = runs.read_values(folder / "spec" / "values.csv")
     picks = []
-    for figure in ("states.rms_phase_err_deg", "wakeup.wake_ns"):
+    for figure in ("states.rms_phase_err_deg", *WAKE_FIGURES):
         row = row_of(configuration, figure)
         picks.append(runs.worst_corner(figures, row["name"], row.get("min"), row.get("max")))
-    return folder, picks[0], picks[1]
+    return folder, picks[0], dict(zip(wakeup.BENCHES, picks[1:]))
 
 
 def states_at(folder, corner):
@@ -117,16 +119,14 @@ def sparameter_plot(sets, path):
     return save(figure, path)
 
 
-def wakeup_plot(folder, corner, path):
-    time, vectors = read_wrdata(folder / "spec" / "wakeup" / corner / wakeup.RECORD, wakeup.COLUMNS,
-                                complex_values=False)
+def wakeup_column(rf, logic, folder, bench, corner):
+    record = wakeup.BENCHES[bench]["record"]
+    time, vectors = read_wrdata(folder / "spec" / bench / corner / record, wakeup.COLUMNS, complex_values=False)
     time, vectors = wakeup.distinct_times(time, vectors)
     centre, _, _, response = wakeup.demodulate(time, vectors["v(rfsrc)"], vectors["v(rfout)"])
     source_peak = 0.5 * (np.max(vectors["v(rfsrc)"]) - np.min(vectors["v(rfsrc)"]))
     vdd = float(np.median(vectors["v(vdd)"]))
 
-    figure = Figure(figsize=SIZE_IN)
-    rf, logic = figure.subplots(2, 1, sharex=True, gridspec_kw={"height_ratios": [1.2, 1.0]})
     step = max(1, len(time) // 40000)
     rf.plot(time[::step] * 1e9, vectors["v(rfout)"][::step] * 1e3, color="0.75", linewidth=0.3, label="rfout")
     rf.plot(centre * 1e9, 0.5 * np.abs(response) * source_peak * 1e3, color="tab:blue", linewidth=1.2,
@@ -135,7 +135,7 @@ def wakeup_plot(folder, corner, path):
     swing = np.percentile(np.abs(vectors["v(rfout)"]), 99.5) * 1e3
     rf.set_ylim(-1.6 * swing, 1.6 * swing)
     rf.set_ylabel("mV")
-    rf.set_title(f"Wake-up testbench at {corner}, 2.4 GHz tone")
+    rf.set_title(f"{bench} testbench at {corner}, {WAKE_TITLES[bench]}")
     rf.legend(loc="upper right")
 
     for index, name in enumerate(LOGIC_LINES):
@@ -146,6 +146,15 @@ def wakeup_plot(folder, corner, path):
     logic.grid(axis="y", visible=False)
     logic.set_xlabel("ns")
     logic.set_xlim(time[0] * 1e9, time[-1] * 1e9)
+
+
+def wakeup_plot(folder, corners, path):
+    """Both wake-up testbenches side by side, each at the corner given for it."""
+    figure = Figure(figsize=(2 * SIZE_IN[0], SIZE_IN[1]))
+    axes = figure.subplots(2, len(corners), sharex="col", squeeze=False,
+                           gridspec_kw={"height_ratios": [1.2, 1.0]})
+    for column, (bench, corner) in enumerate(corners.items()):
+        wakeup_column(axes[0, column], axes[1, column], folder, bench, corner)
     figure.tight_layout()
     return save(figure, path)
 
@@ -154,12 +163,12 @@ def make_plots(root=ROOT, signoff=None, out=None):
     root = Path(root)
     signoff = Path(signoff) if signoff else root / "build" / "signoff"
     out = Path(out) if out else root / "doc"
-    folder, rms_corner, wake_corner = chosen_corners(root, signoff)
+    folder, rms_corner, wake_corners = chosen_corners(root, signoff)
     corners = ["tt"] if rms_corner == "tt" else ["tt", rms_corner]
     sets = [states_at(folder, corner) for corner in corners]
     return [phase_plot(sets, out / PLOTS["phase"]),
             sparameter_plot(sets, out / PLOTS["sparameters"]),
-            wakeup_plot(folder, wake_corner, out / PLOTS["wakeup"])]
+            wakeup_plot(folder, wake_corners, out / PLOTS["wakeup"])]
 
 
 def main(argv=None):
