@@ -35,7 +35,8 @@ set quiet = "$&quiet"
 * ----------------------------------------------------------------------------
 * Each level runs 300 ns, past four time constants of the stage's bias, and
 * is judged on its last five cycles. The fundamental comes from a DFT over
-* those cycles.
+* those cycles. The sweep stops at the first level compressed by 1 dB,
+* because no later level enters the figure.
 set gains = ( )
 set margins = ( )
 foreach dbm -20 -18 -16 -14 -12 -10 -8 -6 -4 -2 0
@@ -81,15 +82,24 @@ foreach dbm -20 -18 -16 -14 -12 -10 -8 -6 -4 -2 0
   let d_m10 = vecmin(m10_vds[first,last] - m10_vdsat[first,last])
   let margin_now = min(min(min(d_m1, d_m2), min(d_m3, d_m4)), min(min(d_m7, d_m8), min(d_m9, d_m10)))
   echo level $dbm dBm: gain $&gain_now dB, margin M1 $&d_m1 M2 $&d_m2 M3 $&d_m3 M4 $&d_m4 M7 $&d_m7 M8 $&d_m8 M9 $&d_m9 M10 $&d_m10
+  if $#gains = 0
+    set reference = "$&gain_now"
+  end
+  let compression_now = $reference - gain_now
   set gains = ( $gains $&gain_now )
   set margins = ( $margins $&margin_now )
+  set last_compression = "$&compression_now"
   destroy
+  if $last_compression >= 1
+    break
+  end
 end
 
 * results back into vectors
-let levels = vector(11) * 2 - 20
-let gain_db = vector(11)
-let margin = vector(11)
+let count = $#gains
+let levels = vector(count) * 2 - 20
+let gain_db = vector(count)
+let margin = vector(count)
 let k = 0
 foreach value $gains
   let gain_db[k] = $value
@@ -100,20 +110,22 @@ foreach value $margins
   let margin[k] = $value
   let k = k + 1
 end
-if k <> 11
-  echo headroom: $&k levels of 11 ran
-  quit 1
+if count < 11
+  if $last_compression < 1
+    echo headroom: $&count levels of 11 ran
+    quit 1
+  end
 end
 
 * ----------------------------------------------------------------------------
 * P1dB and the margin there
 * ----------------------------------------------------------------------------
 let compression = gain_db[0] - gain_db
-let p1db = levels[10]
+let p1db = levels[count - 1]
 let worst = vecmin(margin)
 let found = 0
 let k = 1
-while k < 11
+while k < count
   if found = 0
     if compression[k] >= 1
       let share = (1 - compression[k - 1]) / (compression[k] - compression[k - 1])
@@ -126,7 +138,7 @@ while k < 11
   let k = k + 1
 end
 if found = 0
-  echo headroom: no 1 dB compression up to $&levels[10] dBm, margins taken up to that level
+  echo headroom: no 1 dB compression up to 0 dBm, margins taken up to that level
 end
 
 let headroom_min_v = min(worst, $quiet)
