@@ -22,23 +22,24 @@ rload   rfout   0  50
 
 xdut rfin rfout vdd 0 bias_en amp_on d45 d180 d90 indigo_vane
 
-* A large tone shifts the stage's bias, so each level above -20 dBm runs 250 ns,
-* past five time constants of the bias. The two linear levels run 100 ns. The
-* last 5 ns are 12 whole periods.
+* A large tone shifts the stage's bias, so each level above -20 dBm runs 175 ns,
+* about four time constants of the bias at ss_cold. The compression point
+* is then within 0.02 dB of a 250 ns run (design notes, section 22). The two
+* linear levels run 40 ns. The last 5 ns are 12 whole periods.
 .control
 set wr_singlescale
 set wr_vecnames
 foreach level -30 -20
   alterparam pin_dbm = $level
   reset
-  tran 2p 100n 95n 20p
+  tran 2p 40n 35n 20p
   linearize v(rfsrc) v(rfout)
   wrdata p1db{$level}.txt v(rfsrc) v(rfout)
 end
 foreach level -12 -10 -8 -6 -4 -3 -2 -1 0 2 4
   alterparam pin_dbm = $level
   reset
-  tran 2p 250n 245n 20p
+  tran 2p 175n 170n 20p
   linearize v(rfsrc) v(rfout)
   wrdata p1db{$level}.txt v(rfsrc) v(rfout)
 end
