@@ -158,11 +158,13 @@ case with its fix and the run or row that covers it.
        below its settled value, and stayed high through the 30 to 47 ns that a word change blanks
        the output. The bench raised en close to the best phase of the clock.
      - ready rises six gated cycles (120 ns) after unmute or after the switches take a new word,
-       and falls one cycle before they move. The bench releases en 0.5 ns after a clock edge and
-       about 1.2 ns before one and judges the worse. The switching time is measured.
+       and falls one cycle before they move. en is released 0.5 ns after a clock edge (wakeup
+       bench) and about 1 ns before one after power-down (wakeup_pd bench), and both releases
+       are judged. The switching time is measured.
      - wakeup, wakeup_ready, wakeup_ready_drop, wakeup_switching and wakeup_ready_time (wakeup
+       bench, every corner); wakeup_pd_time, wakeup_pd_ready and wakeup_pd_ready_time (wakeup_pd
        bench, every corner); logic_bench with the new ready, a stopped clock and its restart;
-       design notes, section 14.
+       design notes, sections 14 and 22.
    * - RV-4
      - The headroom and p1db benches read each level after 30 ns, before the bias settled.
        Settled, the headroom at ss_hot_plow fell to -0.086 V (M10 under vcas, M2 at the stage's
