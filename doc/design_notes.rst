@@ -1128,7 +1128,7 @@ wiring of the cores of section 15.
      - 2.83
      - 2.92
      - 4.17 / 4.26
-     - FFCOLD_MAGIC / FFCOLD_PHYSICAL
+     - 4.33 / 4.46
    * - ff_hot
      - 2.84
      - 2.96
