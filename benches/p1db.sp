@@ -23,9 +23,10 @@ rload   rfout   0  50
 xdut rfin rfout vdd 0 bias_en amp_on d45 d180 d90 indigo_vane
 
 * A large tone shifts the stage's bias, so each level above -20 dBm runs 175 ns,
-* about four time constants of the bias at ss_cold. The compression point
-* is then within 0.02 dB of a 250 ns run (design notes, section 22). The two
-* linear levels run 40 ns. The last 5 ns are 12 whole periods.
+* about four time constants of the bias at ss_cold. The two linear levels run
+* 40 ns. The last 5 ns are 12 whole periods. The sweep stops once the
+* peak-to-peak gain has dropped 2 dB, past the 1 dB point of the fundamental,
+* because no later level enters the figure.
 .control
 set wr_singlescale
 set wr_vecnames
@@ -33,15 +34,31 @@ foreach level -30 -20
   alterparam pin_dbm = $level
   reset
   tran 2p 40n 35n 20p
+  meas tran out_pp pp v(rfout) from=35n to=40n
+  meas tran src_pp pp v(rfsrc) from=35n to=40n
+  let gain_now = 20*log10(out_pp/src_pp)
+  set reference = "$&gain_now"
   linearize v(rfsrc) v(rfout)
   wrdata p1db{$level}.txt v(rfsrc) v(rfout)
+  destroy all
 end
+set compressed = 0
 foreach level -12 -10 -8 -6 -4 -3 -2 -1 0 2 4
-  alterparam pin_dbm = $level
-  reset
-  tran 2p 175n 170n 20p
-  linearize v(rfsrc) v(rfout)
-  wrdata p1db{$level}.txt v(rfsrc) v(rfout)
+  if $compressed = 0
+    alterparam pin_dbm = $level
+    reset
+    tran 2p 175n 170n 20p
+    meas tran out_pp pp v(rfout) from=170n to=175n
+    meas tran src_pp pp v(rfsrc) from=170n to=175n
+    let drop = $reference - 20*log10(out_pp/src_pp)
+    echo level $level dBm: peak-to-peak gain $&drop dB below the linear level
+    if drop >= 2
+      set compressed = 1
+    end
+    linearize v(rfsrc) v(rfout)
+    wrdata p1db{$level}.txt v(rfsrc) v(rfout)
+    destroy all
+  end
 end
 .endc
 .end

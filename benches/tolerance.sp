@@ -56,22 +56,8 @@ $ALTER
       let level = floor($state/4)*vdd_level
       alter vd180 dc = $&level
 
-      * drain-source voltage of every switch, drawn drain first
-      op
-      let hp45i  = v(rfin) - v(xdut.xbit45.hp_a)
-      let hp45o  = v(xdut.n1) - v(xdut.xbit45.hp_b)
-      let lp45i  = v(rfin) - v(xdut.xbit45.lp_a)
-      let lp45o  = v(xdut.n1) - v(xdut.xbit45.lp_b)
-      let hp180i = v(xdut.n1) - v(xdut.xbit180.hp_a)
-      let hp180o = v(xdut.n2) - v(xdut.xbit180.hp_b)
-      let lp180i = v(xdut.n1) - v(xdut.xbit180.lp_a)
-      let lp180o = v(xdut.n2) - v(xdut.xbit180.lp_b)
-      let hp90i  = v(xdut.n2) - v(xdut.xbit90.hp_a)
-      let hp90o  = v(xdut.n3) - v(xdut.xbit90.hp_b)
-      let lp90i  = v(xdut.n2) - v(xdut.xbit90.lp_a)
-      let lp90o  = v(xdut.n3) - v(xdut.xbit90.lp_b)
-      echo "switch vds, case $case, source $sign, word $state, hp45 $&hp45i $&hp45o lp45 $&lp45i $&lp45o hp180 $&hp180i $&hp180o lp180 $&lp180i $&lp180o hp90 $&hp90i $&hp90o lp90 $&lp90i $&lp90o"
-
+      * The S-parameter analysis takes its own operating point, so no op runs
+      * ahead of it; the states bench logs the switches' drain-source voltages.
       sp lin 21 2.3e9 2.5e9
       wrdata $case/state{$state}_{$sign}.txt s_1_1 s_2_1 s_1_2 s_2_2
 

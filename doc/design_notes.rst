@@ -961,8 +961,8 @@ The bench took 255 s at tt, 70 s at ss_cold, 71 s at ss_hot, 420 s at ff_cold an
 by its own count, with two or three corners at once on a shared machine. At tt and ff_cold every
 operating point of the macro needs gmin stepping, in the states bench as well. Without the ``op``
 line ahead of each S-parameter analysis the nominal case at ff_cold wrote the same files in 8.1 s
-against 13.7 s, but the line stays, so that the bench runs the states bench's analyses and logs the
-switches' drain-source voltages.
+against 13.7 s, so the bench now runs without it, and the states bench alone logs the switches'
+drain-source voltages.
 
 23. Bits centred on the macro
 =============================

@@ -11,7 +11,7 @@ from .sdata import MeasurementError, print_figure, read_wrdata, run_folder
 TONE_HZ = 2.4e9
 SOURCE_OHM = 50.0
 LOAD_OHM = 50.0
-LEAST_LEVELS = 8
+LEAST_LEVELS = 4
 
 
 def fundamental(time, values, frequency=TONE_HZ):
