@@ -49,18 +49,22 @@ def clear_outputs(folder):
             path.unlink()
 
 
-def simulate(folder, name):
-    deck = write_deck(folder, name)
-    log = folder / f"{name}.log"
+def run_deck(deck, timeout=TIMEOUT_S):
+    """ngspice in batch on a deck in its own folder; the log beside it."""
+    log = deck.with_suffix(".log")
     with log.open("w") as handle:
         try:
-            result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
-                                    stderr=subprocess.STDOUT, timeout=TIMEOUT_S)
+            result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=handle,
+                                    stderr=subprocess.STDOUT, timeout=timeout)
         except subprocess.TimeoutExpired:
-            raise MeasurementError(f"{deck.name} ran past {TIMEOUT_S} s") from None
+            raise MeasurementError(f"{deck.name} ran past {timeout} s") from None
     if result.returncode != 0:
         raise MeasurementError(f"{deck.name}: ngspice exit status {result.returncode}, log in {log}")
-    check_log(log)
+    return log
+
+
+def simulate(folder, name):
+    check_log(run_deck(write_deck(folder, name)))
 
 
 def check_log(log):

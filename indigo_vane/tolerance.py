@@ -4,13 +4,12 @@
 import math
 import re
 import shutil
-import subprocess
 import sys
 import time
 from pathlib import Path
 
 from . import states
-from .order import FAILURE, environment
+from .order import FAILURE, environment, run_deck
 from .runs import CORES
 from .sdata import MeasurementError, print_figure, run_folder
 
@@ -250,16 +249,7 @@ def simulate(folder, name, netlist, cases):
         (run / case).mkdir()
     deck = run / f"{name}.sp"
     deck.write_text(deck_text(netlist, cases))
-    log = run / f"{name}.log"
-    with log.open("w") as handle:
-        try:
-            result = subprocess.run(["ngspice", "-b", deck.name], cwd=run, stdout=handle,
-                                    stderr=subprocess.STDOUT, timeout=TIMEOUT_S)
-        except subprocess.TimeoutExpired:
-            raise MeasurementError(f"{deck.name} ran past {TIMEOUT_S} s") from None
-    if result.returncode != 0:
-        raise MeasurementError(f"{deck.name}: ngspice exit status {result.returncode}, log in {log}")
-    check_log(log)
+    check_log(run_deck(deck, TIMEOUT_S))
     return {case: run / case for case in cases}
 
 
