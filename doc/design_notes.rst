@@ -1186,3 +1186,58 @@ section 13 is worded so.
 The noise figure is now printed at every corner (stretch row noise_figure_corners). It reaches 14.26
 dB at ss_hot in the worst state, over the 14 dB that the specification states at typical, where it
 is 10.82 to 11.24 dB over the eight states.
+
+24. Run time on two cores
+=========================
+
+The five wake-up runs took 17.5 to 19.5 minutes each on one core of a shared machine (1052 s at tt,
+1168 s at ss_hot), and the compression runs 9 to 10 minutes, so on a two-core machine one wake-up
+run neared signoff's 30-minute time-out. Four changes shorten the benches without dropping a case or
+a figure.
+
+- The wake-up bench keeps the release 0.5 ns after a clock edge, with word 7 and the steps to words
+  1 and 2 while ready. The release about 1 ns before a clock edge moves to a bench of its own,
+  ``wakeup_pd``, which starts from the active operating point with word 2, drops en, holds the macro
+  in power-down for 304 ns and releases en with word 7. Its rows hold the wake-up time, the time from
+  settled to ready and en to ready to the same limits as the first release's.
+- The compression levels run 175 ns above -20 dBm and 40 ns at the two linear levels, and the sweep
+  stops once the gain has dropped 2 dB peak to peak, past the 1 dB point of the fundamental. At tt
+  the figure stayed -7.84 dBm, from 3.4 minutes of CPU against about 7.7.
+- The headroom sweep stops at the first level compressed by 1 dB, since no later level enters its
+  figure.
+- The tolerance cases run without an operating point of their own ahead of each S-parameter
+  analysis, which writes the same files (section 22). At ff_cold the bench took 4.9 minutes of CPU.
+
+The table gives single runs at one corner each, on one core of a machine shared with other runs
+(``signoff sim ... --corner CORNER``, wall time).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corners
+     - Run time (s)
+   * - wakeup
+     - ss_cold, ff_cold, ss_hot, tt, ff_hot
+     - 339, 354, 420, 445, 593
+   * - wakeup_pd
+     - ss_cold, tt, ff_cold, ss_hot, ff_hot
+     - 259, 272, 283, 297, 687
+   * - p1db, every level
+     - ss_cold, tt, ss_hot, ff_cold, ff_hot
+     - 371, 463, 469, 484, 541
+   * - headroom
+     - tt, ss_hot, ff_cold, ff_hot together
+     - 469
+   * - crossings, whole ``signoff run``
+     - three crossings
+     - 403
+
+Every bench run now ends within 10 minutes on one core except wakeup_pd at ff_hot (687 s on the
+shared machine). The whole CI was measured once, as ``taskset -c 0,1 bash .ci/run`` in a fresh clone
+of commit 9d42431 with the specification's documents beside it and an empty HOME, while other runs
+shared the remaining six cores. CI_TIME_RESULT The sum of the bench times above and of the other
+benches gives about 145 minutes of CPU for the sign-off, so two cores need about 72 minutes for it
+alone, against the 60 minutes that the whole CI may take. The largest shares are the two wake-up
+benches (about 66 minutes of CPU) and the compression bench (about 23 with the early stop), where
+further cuts must come from. The requirement of 60 minutes on two cores is not met yet.
