@@ -1236,8 +1236,10 @@ The table gives single runs at one corner each, on one core of a machine shared 
 Every bench run now ends within 10 minutes on one core except wakeup_pd at ff_hot (687 s on the
 shared machine). The whole CI was measured once, as ``taskset -c 0,1 bash .ci/run`` in a fresh clone
 of commit 9d42431 with the specification's documents beside it and an empty HOME, while other runs
-shared the remaining six cores. It passed (exit 0, every configuration PASS or OPEN on its pending rows, faults three of three) in 4700 s, 78 minutes, of which the sign-off of indigo_vane took 4032 s for its rows and 223 s for its faults. The sum of the bench times above and of the other
-benches gives about 145 minutes of CPU for the sign-off, so two cores need about 72 minutes for it
-alone, against the 60 minutes that the whole CI may take. The largest shares are the two wake-up
-benches (about 66 minutes of CPU) and the compression bench (about 23 with the early stop), where
-further cuts must come from. The requirement of 60 minutes on two cores is not met yet.
+shared the remaining six cores. It passed (exit 0, every configuration PASS or OPEN on its pending
+rows, faults three of three) in 4700 s, 78 minutes, of which the sign-off of indigo_vane took 4032 s
+for its rows and 223 s for its faults. The sum of the bench times above and of the other benches
+gives about 145 minutes of CPU for the sign-off, so two cores need about 72 minutes for it alone,
+against the 60 minutes that the whole CI may take. The largest shares are the two wake-up benches
+(about 66 minutes of CPU) and the compression bench (about 23 with the early stop), where further
+cuts must come from. The requirement of 60 minutes on two cores is not met yet.
