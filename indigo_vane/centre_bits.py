@@ -13,6 +13,7 @@ import numpy as np
 from scipy.optimize import differential_evolution, minimize
 
 from . import model
+from .bits import bit_figures
 from .bits_network import BitDesign, Drawn, port_admittance
 from .bits_switch import read_corner, switch_figures
 from .optimize_bits import CORNERS, TYPICAL, gate_resistor, simulate
@@ -280,18 +281,17 @@ def bit_budgets(surrogate, drawings, margin=BUDGET_MARGIN):
     these arms meets them (design notes).
     """
     shortfalls = []
-    for corner in surrogate.corners:
+    for corner, data in surrogate.corners.items():
         for step in STEPS:
             s = surrogate.bit(corner, step, drawings[step])
-            gain = 20 * np.log10(np.abs(s[..., 1, 0]))
-            imbalance = np.max(np.abs(gain[:, 0] - gain[:, 1]))
-            shortfalls.append(imbalance / IMBALANCE_DB - margin)
+            modes = [bit_figures(data.blocks.frequency, pair[0], pair[1], step) for pair in s]
+            worst = {name: max(figures[name] for figures in modes) for name in modes[0]}
+            shortfalls.append(worst["imbalance_db"] / IMBALANCE_DB - margin)
             if step != 180:
-                step_phase = np.degrees(np.angle(s[:, 0, :, 1, 0] / s[:, 1, :, 1, 0]))
-                error = np.max(np.abs(np.mod(step_phase - step + 180.0, 360.0) - 180.0))
-                shortfalls.append(error / PHASE_DEG[step] - margin)
+                shortfalls.append(worst["phase_err_deg"] / PHASE_DEG[step] - margin)
             if corner == TYPICAL:
-                shortfalls.append(np.max(-gain[:, :, 10]) / LOSS_DB[step] - margin)
+                loss = max(worst["loss_ref_db"], worst["loss_set_db"])
+                shortfalls.append(loss / LOSS_DB[step] - margin)
     return np.array(shortfalls)
 
 

@@ -9,7 +9,7 @@ import re
 import sys
 from pathlib import Path
 
-from . import runs, states
+from . import runs, states, wakeup
 from .runs import join_words
 from .sdata import MeasurementError
 
@@ -26,7 +26,7 @@ PLOTS = {
     "sparameters": "plot_sparameters.png",
     "wakeup":      "plot_wakeup.png",
 }
-WAKE_BENCHES = ("wakeup", "wakeup_pd")
+WAKE_BENCHES = tuple(wakeup.BENCHES)
 INDUCTOR_ROLES = {"lhp": "high-pass shunt", "llp": "low-pass series", "lrt": "low-pass return"}
 
 
