@@ -24,11 +24,11 @@ SIM           = signoff sim $(CONFIG)
 CONFIGS      := $(filter-out %.limits,$(basename $(notdir $(wildcard signoff/*.toml))))
 STATES_OUT    = build/states/$(call corner_name,$(CORNER))$(if $(VDD),_vdd$(VDD))$(if $(TEMP),_temp$(TEMP))
 
-.PHONY: all help netlist rtl flow layout pex layout-png states bits order tolerance wakeup power \
+.PHONY: all help netlist rtl flow layout merged pex layout-png states bits order tolerance wakeup power \
         powerdown noise p1db stability startup mismatch headroom mute optimize-bits centre-bits \
         datasheet plots test signoff clean
 
-all: netlist rtl layout flow
+all: netlist rtl layout merged flow
 
 help:
 	@echo "make all                                  netlists, cores and the sequencer builds"
@@ -40,6 +40,8 @@ help:
 	@echo "make tolerance CORNER=ss_hot              inductor tolerance cases on both core netlists"
 	@echo "make wakeup CORNER=tt                     tone through both enable releases"
 	@echo "make layout                               the three bit cores drawn in Magic"
+	@echo "make merged                               their extraction, parallel fingers merged, as the"
+	@echo "                                          benches simulate it"
 	@echo "make pex                                  states on the extracted cores and schematic"
 	@echo "make layout-png                           pictures of the cores in doc/"
 	@echo "make power, make powerdown CORNER=...     macro and gate-level sequencer"
@@ -81,8 +83,20 @@ $(LAYOUTS) &: layout/cores.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/cores.tcl </dev/null
 	@for gds in $(LAYOUTS); do test -s $$gds || { echo "$$gds not written"; exit 1; }; done
 
+# Magic writes every finger of a switch as a device of its own. The benches
+# simulate the extraction with the fingers that share nets, orientation and
+# geometry merged into one device, which gives the same figures in a fifth of
+# the time (design notes, section 25).
+MERGED       := $(CORES:%=build/merged/%.spice)
+
+merged: $(MERGED)
+
+build/merged/%.spice: build/layout/%.gds build/netlist/%.spice indigo_vane/fingers.py
+	signoff extract signoff/$*.toml $*
+	$(PYTHON) -m indigo_vane.fingers build/extracted/$*.spice $@
+
 # the states bench on the schematic and on the extracted cores, side by side
-pex: netlist layout
+pex: netlist merged
 	@mkdir -p build/pex
 	signoff extract $(CONFIG) $(CORES)
 	set -o pipefail; $(SIM) states --corner $(call corner_name,$(CORNER)) $(at_args) --schematic \
@@ -135,23 +149,23 @@ $(SEQ_SPICE): $(FLOW_VERILOG) indigo_vane/gate_netlist.py
 # ----------------------------------------------------------------------------
 # Benches
 # ----------------------------------------------------------------------------
-bits noise p1db stability startup mismatch headroom mute: netlist layout
+bits noise p1db stability startup mismatch headroom mute: netlist merged
 	$(SIM) $@ --corner $(call corner_name,$(CORNER)) $(at_args)
 
-power powerdown: netlist layout flow
+power powerdown: netlist merged flow
 	$(SIM) $@ --corner $(call corner_name,$(CORNER)) $(at_args)
 
 # the bench's figures, then its worst points and one Touchstone file a state
-states: netlist layout
+states: netlist merged
 	$(SIM) states --corner $(call corner_name,$(CORNER)) $(at_args) -j 2 --out $(STATES_OUT)
 	$(PYTHON) -m indigo_vane.states_report $(STATES_OUT) --label $(notdir $(STATES_OUT))
 
 # both releases of en: after a clock edge, and after power-down from the active state
-wakeup: netlist rtl layout
+wakeup: netlist rtl merged
 	$(SIM) wakeup wakeup_pd --corner $(call corner_name,$(CORNER)) $(at_args)
 
 # the cascade model against the macro, and its ranking of bit orders and flips
-order: netlist layout
+order: netlist merged
 	rm -rf build/order/$(call corner_name,$(CORNER))
 	$(SIM) order --corner $(call corner_name,$(CORNER)) $(at_args) --out build/order/$(call corner_name,$(CORNER))
 	@for ranking in build/order/$(call corner_name,$(CORNER))/spec/order/*/ranking.csv; do \
@@ -159,7 +173,7 @@ order: netlist layout
 	done
 
 # the inductor tolerance cases, each case and netlist with its figures in the log
-tolerance: netlist layout
+tolerance: netlist merged
 	rm -rf build/tolerance/$(call corner_name,$(CORNER))
 	@$(SIM) tolerance --corner $(call corner_name,$(CORNER)) $(at_args) --out build/tolerance/$(call corner_name,$(CORNER)); \
 	  status=$$?; \
@@ -193,11 +207,11 @@ plots:
 # ----------------------------------------------------------------------------
 # the three bits centred together on the macro cascade over corners, modes and
 # inductor tolerances, from the drawn cores' wiring (about 20 minutes on 4 cores)
-centre-bits: netlist layout
+centre-bits: netlist merged
 	$(PYTHON) -m indigo_vane.centre_bits --json build/centre_bits/values.json --workers 4
 	$(if $(CENTRE_WRITE),$(PYTHON) -m indigo_vane.centre_bits --write build/centre_bits/values.json)
 
-optimize-bits: netlist layout
+optimize-bits: netlist merged
 	$(PYTHON) -m indigo_vane.optimize_bits --bit90-amp --json build/optimize_bits/values.json
 
 # ----------------------------------------------------------------------------
@@ -207,7 +221,7 @@ test: netlist rtl
 	$(PYTHON) -m pytest -q tests
 
 # every configuration runs, and the target fails if any verdict is FAIL
-signoff: netlist rtl layout
+signoff: netlist rtl merged flow
 	@status=0; for config in $(CONFIGS); do \
 	  echo "=== signoff run signoff/$$config.toml"; \
 	  signoff run signoff/$$config.toml || status=1; \

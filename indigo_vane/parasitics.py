@@ -21,6 +21,7 @@ NUMBER = r"[-+]?\d*\.?\d+(?:[eE][-+]?\d+)?"
 DEVICE = re.compile(rf"^X\S*\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+{SWITCH_MODEL}\s.*\bw=({NUMBER})", re.IGNORECASE)
 MIM    = re.compile(rf"^X\S*\s+(\S+)\s+(\S+)\s+{MIM_MODEL}\s+l=({NUMBER})\s+w=({NUMBER})\s*$", re.IGNORECASE)
 WIRE   = re.compile(rf"^C\S*\s+(\S+)\s+(\S+)\s+({NUMBER})\s*$", re.IGNORECASE)
+COUNT  = re.compile(r"\sm=(\d+)\b", re.IGNORECASE)
 
 
 def core_body(text, cell):
@@ -45,7 +46,8 @@ def read_core(text, cell):
             drain, _, source, _, width = device.groups()
             if not np.isclose(float(width), 5.0):
                 raise MeasurementError(f"{cell}: a finger of {width} um, expected 5 um")
-            fingers[frozenset((drain, source))] += 1
+            count = COUNT.search(line)
+            fingers[frozenset((drain, source))] += int(count.group(1)) if count else 1
         elif mim := MIM.match(line):
             top, bottom, length, width = mim.groups()
             if not np.isclose(float(length), float(width)):

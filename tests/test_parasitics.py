@@ -3,7 +3,7 @@
 # ============================================================================
 import pytest
 
-from indigo_vane import parasitics
+from indigo_vane import fingers, parasitics
 from indigo_vane.sdata import MeasurementError
 
 
@@ -19,6 +19,12 @@ def test_known_wiring(netlist):
     assert drawn.hp_node == pytest.approx(15.0e-15 - 3.5328e-15, rel=1e-4)
     assert drawn.lp_node == pytest.approx(3.0e-15, rel=1e-3)
     assert drawn.hp_series == pytest.approx(2.0e-15, rel=1e-3)
+
+
+def test_merged_fingers_count_as_fingers(netlist):
+    merged, _ = fingers.merge(netlist.replace("X1 hp_a ghp1 rfi", "X1 rfi ghp1 hp_a"))
+    assert "m=2" in merged
+    assert parasitics.fit(merged, "small_core").cds_per_finger == pytest.approx(1.0e-15)
 
 
 def test_missing_wiring_capacitor_fails(netlist):
