@@ -184,7 +184,7 @@ tolerance: netlist merged
 # Datasheet from the last sign-off run of each configuration
 # ----------------------------------------------------------------------------
 # A fresh clone has no sign-off output, so the whole sign-off runs first, in
-# about 40 minutes on eight cores. A configuration whose verdict is FAIL still
+# about 10 minutes on eight cores. A configuration whose verdict is FAIL still
 # gets its figures into the datasheet, whose first line gives every verdict.
 datasheet:
 	@for config in $(CONFIGS); do \

@@ -1243,3 +1243,91 @@ gives about 145 minutes of CPU for the sign-off, so two cores need about 72 minu
 against the 60 minutes that the whole CI may take. The largest shares are the two wake-up benches
 (about 66 minutes of CPU) and the compression bench (about 23 with the early stop), where further
 cuts must come from. The requirement of 60 minutes on two cores is not met yet.
+
+25. Parallel fingers in the simulated netlist
+==============================================
+
+The cuts of section 24 left the sign-off near 145 minutes of CPU because every step of a transient
+still evaluated 492 BSIM4 devices, 444 of them switch fingers. Magic writes each 5 um finger of a
+switch as a device of its own. A 200 ns piece of the wakeup deck at tt took 20219 time points, three
+Newton iterations each, and 80 s of CPU with KLU (97 s with Sparse). The step was already held by
+the 10 ps limit, and a 20 ps limit gave more points, not fewer, because the XSPICE bridges of the
+sequencer make ngspice reduce trtol to 1 and the error control then rejected a third of the steps.
+
+``make merged`` extracts each core with ``signoff extract`` and passes Magic's netlist through
+``indigo_vane/fingers.py``, which keeps one device for every set of transistors that share their four
+nets in the same order, their model and every geometry value. The device takes m for the count, and
+the kit's mult, which scales its mismatch term to the area of all its fingers. A finger drawn the
+other way round stays apart, because the switch model takes its drain from the sign of Vds
+(section 2) and the fingers must keep the mix of modes that Magic's netlist gives them. The edge
+fingers, with their larger drain or source, stay apart as well, so each switch becomes four devices
+and the three cores 48. The wiring capacitors and MIMs are Magic's, line for line. The cores'
+``extracted`` key in ``signoff/parts/circuit.toml`` names this netlist, and signoff matches it against
+the schematic and against Magic's wiring capacitance at every run. Magic's own netlist stays in
+``build/extracted/``. The core configurations of section 15 still simulate it unmerged.
+
+The merge was checked three ways.
+
+- The 200 ns wakeup piece at tt on both netlists gave the same 20219 points, and every saved node
+  agreed to 1e-12 V, the resolution of the record. It took 13.3 s against 80.4 s.
+- ``tests/test_fingers.py`` runs an operating point of seven fingers against the three devices they
+  merge into. The currents agree to 1e-6, so a count that ngspice dropped (three sevenths of the
+  current) fails the test.
+- A whole ``signoff run`` of indigo_vane on each netlist (commit c8f8d0b with Magic's netlist on six
+  cores, and the merge on eight cores) gave 226 of its 229 figures equal to every printed digit. The
+  compression point at ff_hot moved from -4.6972 to -4.7019 dBm and the wake-up mapping at ss_hot
+  from 0.9229 to 0.92265 deg. The mismatch sigma of bit180 moved from 0.059 to 0.072 deg, because a
+  merged device takes one draw for all its fingers, so the 30 samples are other draws from the same
+  spread.
+
+The sign-off took 47 minutes of CPU against 147, and the table gives the bench times of both runs
+(wall time of each run, with six or eight runs sharing the machine). The gain stage benches
+(headroom, startup) and the power benches, whose sequencer is on the kit's transistor-level cells,
+hold no core and are unchanged.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Magic's netlist (s)
+     - Fingers merged (s)
+   * - wakeup, five corners
+     - 515 to 784
+     - 88 to 126
+   * - wakeup_pd, five corners
+     - 379 to 682
+     - 60 to 107
+   * - p1db, five corners
+     - 149 to 324
+     - 31 to 66
+   * - tolerance, five corners
+     - 41 to 229
+     - 9 to 52
+   * - order, five corners
+     - 34 to 55
+     - 26 to 30
+   * - modes, two corners
+     - 91 to 92
+     - 19 to 20
+   * - headroom, five corners
+     - 91 to 128
+     - 95 to 124
+   * - power, tt
+     - 349
+     - 315
+   * - powerdown, ff_hot
+     - 269
+     - 241
+
+The whole CI was measured again as ``taskset -c 0,1 bash .ci/run`` in a fresh clone of commit
+51b4d3e with the specification's documents beside it (read-only), an empty HOME and CI=true, with
+no other run on the machine. It passed (exit 0) in 1779 s, 29.7 minutes, against the 60 allowed.
+The build, the tests (286 passed), the main job and ``make order CORNER=tt`` took about 2
+minutes, the three core configurations under half a minute, the crossings 3.2 minutes, and
+indigo_vane 23.9 minutes (1271 s for its rows and 159 s for its faults). Every configuration ended PASS, and indigo_vane OPEN on its pending rows
+alone. The README and datasheet figures come from this run.
+
+The datasheet's Source column first called every bench with a core "on the schematic" here,
+because ``indigo_vane/runs.py`` read the last comment ahead of each subcircuit, and signoff puts the
+cell's own header line between its label ("bit45_core, extracted by the project") and the
+``.subckt`` of a project's netlist. It now takes any label of that form for its cell.

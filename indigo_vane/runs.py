@@ -24,6 +24,9 @@ CORES = ("bit45_core", "bit180_core", "bit90_core")
 # the flow's gate-level sequencer, which signoff includes as a configured netlist
 ROUTED = {"wake_seq.spice": "wake_seq"}
 
+# signoff's label ahead of an extracted cell, by Magic or from the project's own netlist
+EXTRACTED_LABEL = re.compile(r"^\*\s*(\S+), extracted by ")
+
 
 # ----------------------------------------------------------------------------
 # Configurations
@@ -185,17 +188,18 @@ def bench_cells(bench_folder):
     listings = sorted(Path(bench_folder).glob("*/cells.spice"))
     if not listings:
         raise MeasurementError(f"{bench_folder}: no run folder with cells.spice")
-    cells, label = {}, ""
+    cells, extracted = {}, set()
     for line in listings[0].read_text().splitlines():
         if line.startswith("*"):
-            label = line[1:].strip()
+            if label := EXTRACTED_LABEL.match(line):
+                extracted.add(label.group(1))
         elif line.lower().startswith(".include"):
             name = Path(line.split(None, 1)[1].strip().strip('"')).name
             if name in ROUTED:
                 cells[ROUTED[name]] = "routed"
         elif line.lower().startswith(".subckt"):
             name = line.split()[1]
-            cells[name] = "extracted" if name in label and "extracted" in label else "schematic"
+            cells[name] = "extracted" if name in extracted else "schematic"
     return cells
 
 

@@ -151,6 +151,15 @@ def test_routed_sequencer_is_named(tmp_path):
     assert runs.source_of("power", cells) == "schematic gain stage, routed sequencer on the kit's cells"
 
 
+def test_project_extraction_is_named(tmp_path):
+    run = tmp_path / "states" / "tt"
+    run.mkdir(parents=True)
+    (run / "cells.spice").write_text("* The cells of bench states\n* bit45_core, extracted by the project\n"
+                                     "* bit45_core\n.subckt bit45_core rfi rfo gh gl vss hp_a hp_b lp_a lp_b\n.ends\n"
+                                     "* gate_drv\n.subckt gate_drv d gh gl vdd vss\n.ends\n")
+    assert runs.bench_cells(tmp_path / "states") == {"bit45_core": "extracted", "gate_drv": "schematic"}
+
+
 def test_bench_without_cells_fails(tmp_path):
     with pytest.raises(MeasurementError, match="cells.spice"):
         runs.bench_cells(tmp_path)
