@@ -140,24 +140,25 @@ def test_sources_of_benches(cases):
     assert runs.source_of("seq_routed", {}) == "routed sequencer, kit's cell models, Icarus"
 
 
-def test_routed_sequencer_is_named(tmp_path):
-    run = tmp_path / "power" / "tt"
+def cells_of(folder, bench, text):
+    run = folder / bench / "tt"
     run.mkdir(parents=True)
-    (run / "cells.spice").write_text('* configured netlists\n.include "/somewhere/build/flow/wake_seq.spice"\n'
-                                     "* gain_stage, schematic\n.subckt gain_stage in out vdd vss ib amp_on en\n"
-                                     ".ends\n")
-    cells = runs.bench_cells(tmp_path / "power")
+    (run / "cells.spice").write_text(text)
+    return runs.bench_cells(folder / bench)
+
+
+def test_routed_sequencer_is_named(tmp_path):
+    cells = cells_of(tmp_path, "power", '* configured netlists\n.include "/somewhere/build/flow/wake_seq.spice"\n'
+                     "* gain_stage, schematic\n.subckt gain_stage in out vdd vss ib amp_on en\n.ends\n")
     assert cells == {"wake_seq": "routed", "gain_stage": "schematic"}
     assert runs.source_of("power", cells) == "schematic gain stage, routed sequencer on the kit's cells"
 
 
 def test_project_extraction_is_named(tmp_path):
-    run = tmp_path / "states" / "tt"
-    run.mkdir(parents=True)
-    (run / "cells.spice").write_text("* The cells of bench states\n* bit45_core, extracted by the project\n"
-                                     "* bit45_core\n.subckt bit45_core rfi rfo gh gl vss hp_a hp_b lp_a lp_b\n.ends\n"
-                                     "* gate_drv\n.subckt gate_drv d gh gl vdd vss\n.ends\n")
-    assert runs.bench_cells(tmp_path / "states") == {"bit45_core": "extracted", "gate_drv": "schematic"}
+    cells = cells_of(tmp_path, "states", "* The cells of bench states\n* bit45_core, extracted by the project\n"
+                     "* bit45_core\n.subckt bit45_core rfi rfo gh gl vss hp_a hp_b lp_a lp_b\n.ends\n"
+                     "* gate_drv\n.subckt gate_drv d gh gl vdd vss\n.ends\n")
+    assert cells == {"bit45_core": "extracted", "gate_drv": "schematic"}
 
 
 def test_bench_without_cells_fails(tmp_path):
