@@ -291,16 +291,16 @@ The inductors of the bits are lumped parts outside the drawn cores, simulated as
 
 The rows below are not met in this sign-off. Each gives its worst figure from this run and the reason recorded in the project's list of open items.
 
-| Row                              | Figure               | Limit       | Reason                                                                                                                                                                                                                                                                                                                                                                                            |
-|----------------------------------|----------------------|-------------|---------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
-| indigo_vane:bits_return_typical  | -18.42 dB (tt)       | at most -20 | bit180 return loss -18.42 dB against the -20 dB typical budget at tt with the extracted core (bit45 -18.55 dB, bit90 -18.85 dB); three MIM trims reached -17.2 to -17.6 dB before, and the centring of the three bits on the macro leaves return loss out of its cost because no design of these arms met it, design notes, sections 3, 15 and 23                                                 |
-| indigo_vane:bits_return          | -15.45 dB (ss_hot)   | at most -16 | bit45 return loss -15.45 dB against -16 dB at ss_hot with the extracted core; three MIM trims reached -15.62 and -15.88 dB at best, and three searches of the macro centring left it at -15.4 to -15.5 dB, design notes, sections 15 and 23                                                                                                                                                       |
-| indigo_vane:bit180_phase         | 3.703 deg (ff_cold)  | at most 2   | bit180 step error 3.70 deg at ff_cold with the extracted core against its 2.0 deg budget (2.04 deg before the centring); centred on the macro, bit180 offsets the reflections of bit45 and bit90, which a step right in 50 ohm does not, and three searches held the macro's worst tolerance case no lower with bit180 in budget, design notes, sections 15 and 23                                |
-| indigo_vane:stage_s11            | -13.20 dB (ss_hot)   | at most -15 | gain stage S11 -13.20 dB at ss_hot and -14.42 dB at ff_cold against -15 dB on the schematic once the MIM bottom plates are loaded; four retunes recorded, design notes, section 18                                                                                                                                                                                                                |
-| indigo_vane:stage_s11_typical    | -18.45 dB (tt)       | at most -20 | gain stage S11 -18.45 dB at tt against -20 dB on the schematic with the MIM bottom plates; same attempts, design notes, section 18                                                                                                                                                                                                                                                                |
-| indigo_vane:tolerance_rms_budget | 4.477 deg (ff_hot)   | at most 3.5 | RMS phase error under inductor tolerance 4.48 deg at ff_hot, 4.31 deg at ss_hot and 4.16 deg at tt against the 3.5 deg budget with the extracted cores (5.27 deg before the centring); three recorded searches with the bit budgets held gave 4.27 to 4.29 deg in the model, and one without them 3.61 deg while bit45's step and bit180's imbalance left their budgets, design notes, section 23 |
-| indigo_vane:input_p1db           | -9.040 dBm (ss_cold) | at least -5 | stretch goal missed, listed as input_p1db_stretch                                                                                                                                                                                                                                                                                                                                                 |
-| indigo_vane:noise_figure_corners | 14.26 dB (ss_hot)    | at most 14  | stretch goal missed, listed as noise_figure_corners_stretch                                                                                                                                                                                                                                                                                                                                       |
+| Row                              | Figure               | Limit       | Reason                                                                                                                                                                                                                                                                                                                                                                                                                                                                    |
+|----------------------------------|----------------------|-------------|---------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
+| indigo_vane:bits_return_typical  | -18.42 dB (tt)       | at most -20 | bit180 return loss -18.42 dB against the -20 dB typical budget at tt with the extracted core (bit45 -18.55 dB, bit90 -18.85 dB); three MIM trims reached -17.2 to -17.6 dB before, and the centring of the three bits on the macro leaves return loss out of its cost because no design of these arms met it, design notes, sections 3, 15 and 23                                                                                                                         |
+| indigo_vane:bits_return          | -15.45 dB (ss_hot)   | at most -16 | bit45 return loss -15.45 dB against -16 dB at ss_hot with the extracted core; three MIM trims reached -15.62 and -15.88 dB at best, and three searches of the macro centring left it at -15.4 to -15.5 dB, design notes, sections 15 and 23                                                                                                                                                                                                                               |
+| indigo_vane:bit180_phase         | 3.703 deg (ff_cold)  | at most 2   | bit180 step error 3.70 deg at ff_cold with the extracted core against its 2.0 deg budget (2.04 deg before the centring); centred on the macro, bit180 offsets the reflections of bit45 and bit90, which a step right in 50 ohm does not, and three searches held the macro's worst tolerance case no lower with bit180 in budget; T sections or two sections an arm, which could hold the step with less sensitivity, are not tried yet, design notes, sections 15 and 23 |
+| indigo_vane:stage_s11            | -13.20 dB (ss_hot)   | at most -15 | gain stage S11 -13.20 dB at ss_hot and -14.42 dB at ff_cold against -15 dB on the schematic once the MIM bottom plates are loaded; four retunes recorded, design notes, section 18                                                                                                                                                                                                                                                                                        |
+| indigo_vane:stage_s11_typical    | -18.45 dB (tt)       | at most -20 | gain stage S11 -18.45 dB at tt against -20 dB on the schematic with the MIM bottom plates; same attempts, design notes, section 18                                                                                                                                                                                                                                                                                                                                        |
+| indigo_vane:tolerance_rms_budget | 4.477 deg (ff_hot)   | at most 3.5 | RMS phase error under inductor tolerance 4.48 deg at ff_hot, 4.31 deg at ss_hot and 4.16 deg at tt against the 3.5 deg budget with the extracted cores (5.27 deg before the centring); three recorded searches with the bit budgets held gave 4.27 to 4.29 deg in the model, and one without them 3.61 deg while bit45's step and bit180's imbalance left their budgets, design notes, section 23                                                                         |
+| indigo_vane:input_p1db           | -9.040 dBm (ss_cold) | at least -5 | stretch goal missed, listed as input_p1db_stretch                                                                                                                                                                                                                                                                                                                                                                                                                         |
+| indigo_vane:noise_figure_corners | 14.26 dB (ss_hot)    | at most 14  | stretch goal missed, listed as noise_figure_corners_stretch                                                                                                                                                                                                                                                                                                                                                                                                               |
 
 The parts and stretch goals below are open as well.
 
