@@ -98,7 +98,6 @@ build/merged/%.spice: build/layout/%.gds build/netlist/%.spice indigo_vane/finge
 # the states bench on the schematic and on the extracted cores, side by side
 pex: netlist merged
 	@mkdir -p build/pex
-	signoff extract $(CONFIG) $(CORES)
 	set -o pipefail; $(SIM) states --corner $(call corner_name,$(CORNER)) $(at_args) --schematic \
 	  --out build/pex/schematic | tee build/pex/schematic.log
 	set -o pipefail; $(SIM) states --corner $(call corner_name,$(CORNER)) $(at_args) \
