@@ -24,6 +24,17 @@ SIM           = signoff sim $(CONFIG)
 CONFIGS      := $(filter-out %.limits,$(basename $(notdir $(wildcard signoff/*.toml))))
 STATES_OUT    = build/states/$(call corner_name,$(CORNER))$(if $(VDD),_vdd$(VDD))$(if $(TEMP),_temp$(TEMP))
 
+# A supply or temperature that can't be simulated stops a bench before any
+# run, and one outside the datasheet's conditions is warned of.
+BENCH_GOALS  := states bits order tolerance wakeup power powerdown noise p1db stability startup mismatch \
+                headroom mute pex
+ifneq ($(filter $(BENCH_GOALS),$(MAKECMDGOALS)),)
+  CONDITIONS := $(shell $(PYTHON) -m indigo_vane.conditions --vdd '$(VDD)' --temp '$(TEMP)' >&2; echo $$?)
+  ifneq ($(CONDITIONS),0)
+    $(error VDD=$(VDD) TEMP=$(TEMP) not simulated)
+  endif
+endif
+
 .PHONY: all help netlist rtl flow layout merged pex layout-png states bits order tolerance wakeup power \
         powerdown noise p1db stability startup mismatch headroom mute optimize-bits centre-bits \
         datasheet plots test signoff clean
@@ -205,13 +216,13 @@ plots:
 # Bit co-optimisation over the switch corners
 # ----------------------------------------------------------------------------
 # the three bits centred together on the macro cascade over corners, modes and
-# inductor tolerances, from the drawn cores' wiring (about 20 minutes on 4 cores)
+# inductor tolerances, from the drawn cores' wiring (about 40 minutes on 8 cores)
 centre-bits: netlist merged
-	$(PYTHON) -m indigo_vane.centre_bits --json build/centre_bits/values.json --workers 4
+	$(PYTHON) -m indigo_vane.centre_bits --json build/centre_bits/values.json --workers 8
 	$(if $(CENTRE_WRITE),$(PYTHON) -m indigo_vane.centre_bits --write build/centre_bits/values.json)
 
 optimize-bits: netlist merged
-	$(PYTHON) -m indigo_vane.optimize_bits --bit90-amp --json build/optimize_bits/values.json
+	$(PYTHON) -m indigo_vane.optimize_bits --bit90-amp --drawn --json build/optimize_bits/values.json
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

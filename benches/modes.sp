@@ -9,9 +9,10 @@
 .param b90  = {floor(word/2) - 2*floor(word/4)}
 .param b180 = {floor(word/4)}
 
-* Source DC level of the states bench, and 10 nA into each node between the
+* Source DC level of the states bench, and 1 uA into each node between the
 * bits. The injected current flows out through the shunt inductors and sets
-* the sign of every switch's residue there, whatever the source does.
+* the sign of every switch's residue there. 10 nA lost to the source's 1 uV
+* where bit45 passes DC (word 1 at ff_hot held n1 at +16 nV with -10 nA).
 .param vdc = 1u
 .param i1  = 0
 .param i2  = 0
@@ -43,9 +44,9 @@ let run = 0
 foreach case none ppp ppn pnp pnn npp npn nnp nnn
   if run > 0
     let pattern  = run - 1
-    let current1 = 1e-8 - 2e-8*floor(pattern/4)
-    let current2 = 1e-8 - 2e-8*(floor(pattern/2) - 2*floor(pattern/4))
-    let current3 = 1e-8 - 2e-8*(pattern - 2*floor(pattern/2))
+    let current1 = 1e-6 - 2e-6*floor(pattern/4)
+    let current2 = 1e-6 - 2e-6*(floor(pattern/2) - 2*floor(pattern/4))
+    let current3 = 1e-6 - 2e-6*(pattern - 2*floor(pattern/2))
     alterparam i1 = $&current1
     alterparam i2 = $&current2
     alterparam i3 = $&current3

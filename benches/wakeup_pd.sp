@@ -20,7 +20,10 @@ rclk    clksrc  clk  50
 
 * en falls at 40 ns with word 2 applied, the word moves to 7 in power-down,
 * and en is released 303.8 ns after it fell, 1 ns before a clock edge. The
-* worse phase is the release of the wakeup bench.
+* worse phase is the release of the wakeup bench. This is a short power-down,
+* with several bias nodes still far from their power-down levels at the
+* release (x at 1.62 V against 0.26 V after 3 ms at ss_hot). A long one is
+* the wakeup bench, which starts from the power-down operating point.
 vrst    rstsrc  0  pwl(0 0 20n 0 20.2n {vdd})
 ven     ensrc   0  pwl(0 {vdd} 40n {vdd} 40.2n 0 343.8n 0 344n {vdd})
 vph2    ph2src  0  pwl(0 0 140n 0 140.2n {vdd})
@@ -34,10 +37,11 @@ rph0    ph0src  ph0    50
 
 xseq clk rst_n en ph2 ph1 ph0 bias_en amp_on d45 d180 d90 ready wake_seq_cosim vsup={vdd}
 
-* The sequencer can't start awake, so until en falls these switches hold its
-* outputs at their levels for word 2 while ready. The operating point is then
-* the active one, and the switches open 0.3 ns after the en edge, as the
-* sequencer's own outputs fall.
+* The sequencer can't start awake, so until en falls these ideal switches
+* hold its outputs at their levels for word 2 while ready. The operating point
+* is then the active one, and the switches open 0.3 ns after the en edge, as
+* the sequencer's own outputs fall. They act only before en falls, and take no
+* part in the power-down or the wake-up.
 vhold   hold    0  pwl(0 1 40.3n 1 40.4n 0)
 shbias  high    bias_en  hold 0  hold_switch
 shamp   high    amp_on   hold 0  hold_switch

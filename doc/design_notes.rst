@@ -1331,3 +1331,283 @@ The datasheet's Source column first called every bench with a core "on the schem
 because ``indigo_vane/runs.py`` read the last comment ahead of each subcircuit, and signoff puts the
 cell's own header line between its label ("bit45_core, extracted by the project") and the
 ``.subckt`` of a project's netlist. It now takes any label of that form for its cell.
+
+26. Inductors that can be built
+===============================
+
+The bits of section 23 held their rows only with inductors that no part can give. Their model was
+an inductance in series with the resistance for a Q of 10 at 2.4 GHz, and the low-pass returns were
+29.63 nH (bit45), 24.38 nH (bit90) and 82.46 nH (bit180), two an arm. The kit's spirals
+(``sky130_fd_pr__ind_03_90``, ``_05_125`` and ``_05_220``, ac between a and b with ct open and sub at
+ground) read 1.521, 5.784 and 9.913 nH at low frequency and resonate at 16.47, 6.51 and 3.53 GHz,
+so 61.4, 103.3 and 205.3 fF across the part. Design review RV-12 gives the macro of section 23 with
+such a capacitance across every inductor as 52 to 66 degrees RMS, because its returns then resonate
+at 0.4 to 1.5 GHz.
+
+``spice/ind_q10.spice`` now adds the capacitance of a line fitted to the three spirals by least
+squares, 25.15 fF plus 17.11 fF per nH, and sets its resistance so that Im(Z)/Re(Z) is 10 at 2.4
+GHz with the capacitance in place. The fit resonates at 18.0, 5.9 and 3.6 GHz on the spirals'
+values, within 11 percent of the kit, and at 5 GHz for 7.0 nH. No inductor of the bits is larger
+than 6.5 nH, which resonates at 5.35 GHz, and at 5.10 GHz with its capacitance 10 percent high.
+``bits_network.py`` takes the same model, and ``tests/test_inductor.py`` runs the deck at 1.52, 5.78
+and 9.91 nH in ngspice and checks its Q at 2.4 GHz, its self-resonance against the fit and its
+impedance against the nodal model. A ``.param`` inside the subcircuit failed to parse once the bit
+decks passed it expressions, so the resistance is written out in full.
+
+The returns had to become small, so they are tuned elements of their arms, not chokes. One return an
+arm is enough, because the series inductor joins the two inner switch terminals at DC. A single
+return at one inner node, with the two shunt MIMs unequal, would have broken the mirror symmetry of
+the drawn arms, and a T section with its MIM at the centre would have needed a new core port and a
+new layout. The series inductor is therefore split into two halves with the return at their tap,
+outside the core. That T of inductors is the PI of a series inductor 2 L + L^2/Lr and a shunt
+L + 2 Lr at each end, so a return of about 6 nH acts as about 13 nH at each inner terminal, and the
+core and its layout script keep their ports. ``tests/test_dc_paths.py`` runs one operating point a
+word with 1 uA into every switch terminal of the three bits. Every terminal stays within microvolts
+of vss in every word, and with bit180's return taken out of a copy its lp_a and lp_b float in the
+four words where bit180 is in its reference state, as they must.
+
+bit45's high-pass shunts (9.20 nH, self-resonant near 3.9 GHz) were over the limit too. The first
+cut of ``indigo_vane/optimize_bits.py`` on the new model, now with the drawn cores' fitted wiring
+(``--drawn``) and every inductor bounded by 6.5 nH, kept the PI arms and moved bit45's step between
+them. The high-pass arm leads by 8.9 degrees at 2.4 GHz and the low-pass arm lags by 35.7, against
+22.5 each in the textbook split. Its shunts at 6.29 nH, with the wiring of the wider switches and
+the bottom plates of four 27.7 um MIMs, give little net susceptance, so the arm needs no larger
+inductor. A second high-pass section would have needed a new core, and the split held bit45's own
+budgets, so it was kept.
+
+The search of section 23 was then run on the new model. Its cost takes the earlier tolerance cases on
+both netlists, every self-capacitance 10 percent high and low, and the combination and its mirror
+each with the common 3 percent up and down on top (RV-13). The tolerance bench takes the same cases
+(``indigo_vane/tolerance.py``). ``--span`` sets how far the search may move from the drawn values.
+The table gives the searches in the order they ran, with the model's figures over every case at the
+five corners, and for the one drawn also the same model on its own extraction.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Search
+     - Worst case (deg)
+     - Worst nominal (deg)
+     - Kept
+   * - first cut of optimize_bits, drawn
+     - 6.63 (ss_hot, combination with common up)
+     - 4.05
+     - start of the next two
+   * - budgets held at 0.9, span 0.15
+     - 5.66 (ff_cold, combination with common up)
+     - 4.20
+     - no
+   * - budgets held at 0.9, span 0.3
+     - 4.57 (ss_cold, combination with common down); 4.90 on its extraction (ss_hot)
+     - 2.92; 2.96 on its extraction
+     - drawn
+   * - no budgets, span 0.3
+     - 3.48 (ff_hot, mirror with common down)
+     - 2.54
+     - no, bit45 imbalance 1.76 dB and step 3.58 deg
+   * - budgets held at 0.9, span 0.15, from the drawn values
+     - 5.00 (ss_hot, mirror with common up)
+     - 3.36
+     - no
+
+The search held to the bit budgets cannot reach the aims of 3.5 degrees over every case and 2.5
+with nominal parts. The drawn values sit at 0.94 of bit45's step budget (ff_hot), 0.94 of the
+imbalance budget (bit180, ff_cold) and 0.93 of bit90's step budget (ff_hot), so the last search
+bought margin on them with RMS error. Without the budgets the macro reaches the aim, at the cost of
+bits that are far outside their own. bit180's step in 50 ohm moves from 3.70 to about 5.0 degrees,
+bit45's return loss at ss_hot from -15.45 to about -14.6 dB, and bit180's at tt from -18.42 to about
+-16.6 dB, because centred on the macro bit180 offsets the reflections of its neighbours. These rows
+stay open.
+
+The drawn values are listed below. The gate resistors follow the widths at 58 times the gate
+reactance at tt, and the redrawn cores pass DRC and LVS in their own configurations.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bit
+     - Fingers, high-pass / low-pass
+     - MIM side, high-pass / low-pass (um)
+     - High-pass shunt (nH)
+     - Low-pass series, each half (nH)
+     - Return at the tap (nH)
+   * - bit45
+     - 48 / 56
+     - 27.35 (4 squares) / 9.18
+     - 6.26
+     - 0.87
+     - 6.08
+   * - bit180
+     - 26 / 20
+     - 18.70 / 23.98
+     - 2.42
+     - 1.54
+     - 5.38
+   * - bit90
+     - 52 / 50
+     - 23.64 / 13.30
+     - 4.21
+     - 1.34
+     - 5.97
+
+Each inductor as a part, from the model (``indigo_vane.datasheet``'s table of the bit decks):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bit
+     - Position
+     - L at low frequency (nH)
+     - L at 2.4 GHz (nH)
+     - Q at 2.4 GHz
+     - Self-resonance (GHz)
+   * - bit45
+     - high-pass shunt, 2
+     - 6.26
+     - 7.70
+     - 10.0
+     - 5.5
+   * - bit45
+     - low-pass series half, 2
+     - 0.87
+     - 0.88
+     - 10.0
+     - 27.0
+   * - bit45
+     - return at the tap
+     - 6.08
+     - 7.39
+     - 10.0
+     - 5.7
+   * - bit180
+     - high-pass shunt, 2
+     - 2.42
+     - 2.51
+     - 10.0
+     - 12.5
+   * - bit180
+     - low-pass series half, 2
+     - 1.54
+     - 1.57
+     - 10.0
+     - 17.9
+   * - bit180
+     - return at the tap
+     - 5.38
+     - 6.27
+     - 10.0
+     - 6.3
+   * - bit90
+     - high-pass shunt, 2
+     - 4.21
+     - 4.64
+     - 10.0
+     - 7.9
+   * - bit90
+     - low-pass series half, 2
+     - 1.34
+     - 1.36
+     - 10.0
+     - 19.8
+   * - bit90
+     - return at the tap
+     - 5.97
+     - 7.20
+     - 10.0
+     - 5.8
+
+The sensitivities of each bit's step to each group, in degrees per percent (from the model at the
+drawn values, at ss_hot, with section 23's in brackets), show that the returns now count, at about
+0.1 degree per percent against 0.02 to 0.07, while the other groups moved little.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bit
+     - High-pass shunt pair
+     - Low-pass series halves
+     - Return at the tap
+   * - bit45
+     - -0.29 (-0.22)
+     - +0.19 (+0.12)
+     - +0.10 (+0.07)
+   * - bit180
+     - -0.63 (-0.56)
+     - +0.66 (+0.68)
+     - +0.09 (+0.02)
+   * - bit90
+     - -0.41 (-0.38)
+     - +0.35 (+0.32)
+     - +0.11 (+0.07)
+
+The table gives the model's figures on the drawn values beside the extracted cores, from ``signoff
+run signoff/indigo_vane.toml`` on the redrawn cores (tolerance bench, worst over its cases, on
+Magic's netlist and without the metal4 count). The model and the bench pick their combination from
+their own single-group steps, so at ss_hot they judge different combinations.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Nominal, model (deg)
+     - Nominal, extracted (deg)
+     - Worst case, model, Magic's / without the count (deg)
+     - Worst case, extracted, Magic's / without the count (deg)
+   * - tt
+     - 2.86
+     - 2.83
+     - 4.36 / 4.22
+     - 4.37 / 4.27
+   * - ss_cold
+     - 2.88
+     - 2.90
+     - 4.57 / 4.48
+     - 4.66 / 4.58
+   * - ss_hot
+     - 2.94
+     - 2.93
+     - 4.90 / 3.89
+     - 4.31 / 3.25
+   * - ff_cold
+     - 2.61
+     - 2.62
+     - 4.01 / 3.94
+     - 4.08 / 4.04
+   * - ff_hot
+     - 2.82
+     - 2.87
+     - 4.31 / 4.55
+     - 4.41 / 4.72
+
+The worst case is 4.72 degrees (ff_hot, the mirror with the common 3 percent down, without the
+count) against 4.48 in section 23, so tolerance_rms holds and tolerance_rms_budget stays open. Its
+three searches on ideal inductors (section 23) are joined by the three held to the budgets above.
+The combinations with the common shift on top set the worst case at every corner, and every
+self-capacitance 10 percent high adds about 0.2 degree to the nominal. With nominal parts the macro
+reads 2.62 to 2.93 degrees over the corners, over the aim of 2.5. The states bench gives S11 of
+-10.63 dB at ss_hot (-9.63 dB in the tolerance bench's worst case, 0.13 dB inside the limit),
+amplitude variation 0.69 dB, and the cascade model agrees with the transistors within 0.08 degree.
+
+The forced-mode bench now injects 1 uA, which wins over the source's 1 uV where bit45 passes DC
+(design review, RV-13). Its worst forced pattern gives 2.47 degrees at ss_hot and 2.36 at ff_hot,
+against 2.93 and 2.87 at the worse source sign, so modes_bounded reads 0.84 and 0.82.
+
+The compression bench now finds the word of highest gain at 2.4 GHz at its corner (RV-14) by one
+AC point a word. That is word 3 at tt, ss_cold and ss_hot, word 5 at ff_cold and word 1 at ff_hot.
+The input P1dB reads -7.93 dBm at tt, -9.16 dBm at ss_cold and -4.92 dBm at ff_hot, against -7.84,
+-9.04 and -4.70 dBm in state 0 on the bits of section 23. Part of the change is the new bits, which
+were not run in state 0.
+
+The wakeup_pd bench and the datasheet now say that its 304 ns is a short power-down, after which
+several bias nodes are still far from their power-down levels, that the wakeup bench starts from
+the power-down operating point and so covers a long one, and that the hold switches are ideal and
+act only before en falls. ``make states CORNER=ss TEMP=-400`` had run for over five minutes with no
+word, ``make bits CORNER=ff VDD=-1`` had stopped in signoff with "Not a sign-off", and ``VDD=3.3``
+had run as if nothing were wrong. ``indigo_vane/conditions.py`` now checks VDD and TEMP when the
+Makefile is read for a bench target, refuses a supply at or below 0 V, a temperature below -273.15
+C or a value that is not a number, and warns outside 1.62 to 1.98 V and -40 to 105 C.
+
+The whole sign-off of indigo_vane on eight cores took 7.3 minutes on the redrawn cores, with its
+three faults caught. The fault of bit180's low-pass inductor now enters the whole series value in
+each half, a slip that the split invites, and the cascade model then reads 37.6 degrees over the
+modes at tt.

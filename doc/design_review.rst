@@ -249,3 +249,54 @@ The table lists each failing case with its fix and the run or row that covers it
      - modes_bounded (modes bench, ss_hot and ff_hot), noise_figure_corners (noise bench, every
        corner), chain_s21_allocation (states bench, every corner); datasheet sections 4 and 9.2;
        design notes, section 23.
+
+5. Findings on the inductors, switch modes and compression
+==========================================================
+
+The macro with its bits centred on the drawn cores was read again against its parts and benches,
+and copies of its decks were rerun. The table lists each failing case with its fix and the run or
+row that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 32 26
+
+   * - ID
+     - Failing case
+     - Fix
+     - Run and cover
+   * - RV-12
+     - The low-pass returns (bit45 29.6 nH, bit90 24.4 nH, bit180 82.5 nH) could not be built. The
+       kit's spirals carry about 60 to 210 fF across them, and with such a capacitance across every
+       inductor the macro read 52 to 66 degrees RMS, because the returns resonated at 0.4 to 1.5
+       GHz. bit45's 9.2 nH high-pass shunts resonated near 3.9 GHz.
+     - ind_q10 carries a capacitance fitted to the kit's spirals, with Q 10 at 2.4 GHz, and no
+       inductor exceeds 6.5 nH (self-resonant above 5 GHz even with its capacitance 10 percent
+       high). Each low-pass series inductor is split in two halves with one return at their tap.
+       The bits are re-centred on that model, with the self-capacitance at plus and minus 10
+       percent as cases of their own, and redrawn. The datasheet names every inductor as a part.
+     - ``tests/test_inductor.py``, ``tests/test_dc_paths.py``; the tolerance rows (tolerance
+       bench, every corner, cases selfcap_up and selfcap_down); datasheet section 9.3; design
+       notes, section 26.
+   * - RV-13
+     - The forced-mode bench's 10 nA did not set the mode where bit45 passes DC (word 1 at ff_hot,
+       n1 held at +16 nV by the source's +1 uV). The tolerance cases never took the common 3 percent
+       together with the 1 percent spread.
+     - The bench injects 1 uA. The combination and its mirror also run with the common 3 percent
+       up and down on top, in the bench and in the centring's cost.
+     - modes_bounded (modes bench, ss_hot and ff_hot); the tolerance rows (cases
+       combination_common_up and _down, mirror_common_up and _down).
+   * - RV-14
+     - The compression bench drove state 0, while state 3 has 0.25 dB more gain at ff_hot, so the
+       input P1dB read about 0.2 dB kind.
+     - The bench takes one AC point of every word at 2.4 GHz and runs the compression in the word
+       of highest gain at its corner. The measurement checks the word held in every record.
+     - input_p1db (p1db bench, every corner), which prints the word as p1db.state; design notes,
+       section 26.
+
+Two lesser remarks were taken as well. The wakeup_pd bench and the datasheet now call its 304 ns a
+short power-down, name the wakeup bench (which starts from the power-down operating point) as the
+cover of a long one, and say that its ideal hold switches act only before en falls. The bench
+targets now refuse a supply at or below 0 V or a temperature below absolute zero before any run,
+where ``make states CORNER=ss TEMP=-400`` had run for over five minutes with no word, and warn
+outside the datasheet's 1.62 to 1.98 V and -40 to 105 C (``tests/test_conditions.py``).

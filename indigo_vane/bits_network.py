@@ -13,10 +13,17 @@ MIM_MAX_SIDE_UM = 30.0
 WIDTH_STEP_UM   = 10.0
 Q_INDUCTOR      = 10.0
 
-# node order of the core and its driver
-RFI, RFO, HP_A, HP_B, LP_A, LP_B, GH, GL = range(8)
+# self-capacitance of an inductor, fitted to the kit's spirals as in ind_q10
+SELF_CAP_F       = 25.15e-15
+SELF_CAP_PER_H   = 17.11e-15 / 1e-9
+
+# largest inductor: self-resonant above 5 GHz with its capacitance 10 percent high
+INDUCTOR_MAX_H   = 6.5e-9
+
+# node order of the core and its driver, then the low-pass arm's centre tap
+RFI, RFO, HP_A, HP_B, LP_A, LP_B, GH, GL, LP_M = range(9)
 PORTS = [RFI, RFO]
-INNER = [HP_A, HP_B, LP_A, LP_B, GH, GL]
+INNER = [HP_A, HP_B, LP_A, LP_B, GH, GL, LP_M]
 ARMS  = [HP_A, HP_B, LP_A, LP_B]
 
 # switch model modes (hp in, hp out, lp in, lp out): the mean of both, then the
@@ -45,7 +52,10 @@ PLATE_OVER_UM = (1.86, 0.4)
 
 @dataclass(frozen=True)
 class BitDesign:
-    """Element values of one bit: widths in um, C in F, L in H."""
+    """Element values of one bit: widths in um, C in F, L in H.
+
+    l_lp is each half of the low-pass series inductor and l_ret the one return at its centre tap.
+    """
 
     w_hp: float
     w_lp: float
@@ -101,17 +111,41 @@ def plate_cap(side_um):
 
 
 def textbook(step_deg, l_ret, width_um=150.0, z0=Z0, frequency=CENTRE_HZ):
-    """PI high-pass and low-pass arms from the ideal element equations, the return inductor tuned out."""
+    """PI high-pass and low-pass arms from the ideal element equations, the return inductor tuned out.
+
+    The low-pass series inductor is split in two halves with the return at the tap. That T of
+    inductors is a PI of a series inductor 2 l_lp + l_lp^2 / l_ret and a shunt l_lp + 2 l_ret at
+    each end, which the end capacitors tune out.
+    """
     omega = 2 * math.pi * frequency
     series = z0 * math.sin(math.radians(step_deg) / 2)
     shunt = math.tan(math.radians(step_deg) / 4) / z0
-    c_lp = shunt / omega + 1 / (omega ** 2 * l_ret)
-    return BitDesign(width_um, width_um, 1 / (omega * series), 1 / (omega * shunt), series / omega, c_lp, l_ret)
+    l_series = series / omega
+    l_half = l_ret * (math.sqrt(1 + l_series / l_ret) - 1)
+    c_lp = shunt / omega + 1 / (omega ** 2 * (l_half + 2 * l_ret))
+    return BitDesign(width_um, width_um, 1 / (omega * series), 1 / (omega * shunt), l_half, c_lp, l_ret)
 
 
-def inductor_admittance(inductance, frequency):
+def self_capacitance(inductance):
+    return SELF_CAP_F + SELF_CAP_PER_H * inductance
+
+
+def inductor_admittance(inductance, frequency, tolerance=1.0, self_cap=1.0):
+    """ind_q10: the nominal part's resistance for Q of 10 at 2.4 GHz, with its self-capacitance."""
     omega = 2 * np.pi * frequency
-    return 1 / (2 * np.pi * CENTRE_HZ * inductance / Q_INDUCTOR + 1j * omega * inductance)
+    capacitance = self_capacitance(inductance)
+    b = 2 * np.pi * CENTRE_HZ * capacitance
+    x = 2 * np.pi * CENTRE_HZ * inductance
+    if np.any(np.asarray(b * x) >= 1):
+        raise ValueError(f"an inductor of {np.max(inductance) * 1e9:.2f} nH resonates below 2.4 GHz")
+    reactance = x * (1 - b * x)
+    resistance = 2 * reactance / (Q_INDUCTOR + np.sqrt(Q_INDUCTOR ** 2 + 4 * b * reactance))
+    return 1 / (resistance + 1j * omega * inductance * tolerance) + 1j * omega * capacitance * self_cap
+
+
+def resonance(inductance, self_cap=1.0):
+    """Self-resonant frequency of a part, Hz."""
+    return 1 / (2 * np.pi * np.sqrt(inductance * self_capacitance(inductance) * self_cap))
 
 
 def mim_layout(capacitance, corner, series=False):
@@ -171,7 +205,8 @@ def _multi_port(matrix, nodes, block):
     matrix[..., index[:, None], index[None, :]] += block
 
 
-def port_admittance(design, corner, nominal, high_pass, modes=MEAN_MODES, drawn=None, tolerance=(1.0, 1.0, 1.0)):
+def port_admittance(design, corner, nominal, high_pass, modes=MEAN_MODES, drawn=None, tolerance=(1.0, 1.0, 1.0),
+                    self_cap=1.0):
     """2x2 admittance at rfi, rfo with one arm on, per set of modes and frequency of the corner.
 
     Each set of modes gives the model mode of the switches (hp in, hp out, lp in, lp out): f where
@@ -182,7 +217,7 @@ def port_admittance(design, corner, nominal, high_pass, modes=MEAN_MODES, drawn=
     tol_hp, tol_lp, tol_ret = tolerance
     frequency = corner.frequency
     omega = 2 * np.pi * frequency
-    matrix = np.zeros((len(modes), len(frequency), 8, 8), dtype=complex)
+    matrix = np.zeros((len(modes), len(frequency), 9, 9), dtype=complex)
 
     # switches with their gate resistors, and the driver
     switches = ((design.w_hp, high_pass, (RFI, HP_A, GH)), (design.w_hp, high_pass, (RFO, HP_B, GH)),
@@ -195,13 +230,13 @@ def port_admittance(design, corner, nominal, high_pass, modes=MEAN_MODES, drawn=
     # high-pass arm
     _series(matrix, HP_A, HP_B, 1j * omega * mim_value(design.c_hp, nominal, corner, series=True))
     for node in (HP_A, HP_B):
-        _shunt(matrix, node, inductor_admittance(design.l_hp * tol_hp, frequency))
+        _shunt(matrix, node, inductor_admittance(design.l_hp, frequency, tol_hp, self_cap))
 
-    # low-pass arm
-    _series(matrix, LP_A, LP_B, inductor_admittance(design.l_lp * tol_lp, frequency))
+    # low-pass arm: series halves, the return at their tap
     for node in (LP_A, LP_B):
+        _series(matrix, node, LP_M, inductor_admittance(design.l_lp, frequency, tol_lp, self_cap))
         _shunt(matrix, node, 1j * omega * mim_value(design.c_lp, nominal, corner))
-        _shunt(matrix, node, inductor_admittance(design.l_ret * tol_ret, frequency))
+    _shunt(matrix, LP_M, inductor_admittance(design.l_ret, frequency, tol_ret, self_cap))
 
     if drawn is None:
         for node in PORTS:
@@ -250,14 +285,14 @@ def wrap(degrees):
     return np.where(wrapped == -180.0, 180.0, wrapped)
 
 
-def bit_figures(design, corner, nominal, step_deg, z_load=Z0):
+def bit_figures(design, corner, nominal, step_deg, z_load=Z0, drawn=None):
     """Figures over the band at one corner: with the mean switch, and the worst pairing of switch modes.
 
     Both states of a pairing share its modes, as both see the same DC levels at the ports.
     """
     modes = MEAN_MODES + PAIRING_MODES
-    t_hp, in_hp, out_hp = terminated(port_admittance(design, corner, nominal, True, modes), z_load)
-    t_lp, in_lp, out_lp = terminated(port_admittance(design, corner, nominal, False, modes), z_load)
+    t_hp, in_hp, out_hp = terminated(port_admittance(design, corner, nominal, True, modes, drawn), z_load)
+    t_lp, in_lp, out_lp = terminated(port_admittance(design, corner, nominal, False, modes, drawn), z_load)
 
     lead = np.unwrap(np.degrees(np.angle(t_hp)), period=360.0, axis=-1)
     lag = np.unwrap(-np.degrees(np.angle(t_lp)), period=360.0, axis=-1)

@@ -14,7 +14,7 @@ from scipy.optimize import differential_evolution, minimize
 
 from . import model
 from .bits import bit_figures
-from .bits_network import BitDesign, Drawn, port_admittance
+from .bits_network import INDUCTOR_MAX_H, BitDesign, Drawn, port_admittance
 from .bits_switch import read_corner, switch_figures
 from .optimize_bits import CORNERS, TYPICAL, gate_resistor, simulate
 from .parasitics import fit
@@ -25,10 +25,12 @@ STEPS = (45, 180, 90)
 Z0 = 50.0
 FINGER_UM = 5.0
 
-# inductor tolerance: common shift, and one group against another
-COMMON = 0.03
-SINGLE = 0.01
-GROUPS = ("hp", "lp", "ret")
+# inductor tolerance: common shift, one group against another, and the
+# self-capacitance of every part (the oxide's spread)
+COMMON   = 0.03
+SINGLE   = 0.01
+SELF_CAP = 0.10
+GROUPS   = ("hp", "lp", "ret")
 
 # bit budgets, as the bits bench judges them
 RL_TYPICAL_DB = -20.0
@@ -49,11 +51,10 @@ MODES_LIMIT_DEG = 4.5
 BUDGET_WEIGHT = 20.0
 BUDGET_MARGIN = 0.9
 
-# search: sides and inductors within these factors of the drawn values,
-# widths in whole fingers
-SIDE_RANGE     = (0.85, 1.15)
-INDUCTOR_RANGE = (0.85, 1.15)
-FINGER_RANGE   = (0.7, 1.3)
+# search: sides and inductors within this fraction of the drawn values,
+# widths within twice it in whole fingers, no MIM side over the kit's 30 um
+SPAN           = 0.15
+MIM_SIDE_UM    = 30.0
 DE_SEED        = 11
 DE_POPULATION  = 8
 DE_ITERATIONS  = 40
@@ -76,6 +77,11 @@ class Drawing:
     l_ret: float
 
 
+# each group's first inductor in a bit deck, and its value
+INDUCTOR_LINES = (("l_hp", r"^xlhpa .* l=([0-9.]+)n tol=\{tol_hp\}"), ("l_lp", r"^xllpa .* l=([0-9.]+)n tol=\{tol_lp\}"),
+                  ("l_ret", r"^xlrt .* l=([0-9.]+)n tol=\{tol_ret\}"))
+
+
 def read_drawings(cores_tcl=ROOT / "layout" / "cores.tcl", spice=ROOT / "spice"):
     text = Path(cores_tcl).read_text()
     drawings = {}
@@ -91,9 +97,8 @@ def read_drawings(cores_tcl=ROOT / "layout" / "cores.tcl", spice=ROOT / "spice")
             arms[arm] = (int(match.group(1)), float(match.group(2)), len(match.group(3).split()) - 4)
         deck = (Path(spice) / f"bit{step}.spice").read_text()
         inductors = {}
-        for name, pattern in (("l_hp", r"xlhpa .* l=\{([0-9.]+)n\*tol_hp\}"), ("l_lp", r"xllp .* l=\{([0-9.]+)n\*tol_lp\}"),
-                              ("l_ret", r"xlrta .* l=\{([0-9.]+)n\*tol_ret\}")):
-            match = re.search(pattern, deck)
+        for name, pattern in INDUCTOR_LINES:
+            match = re.search(pattern, deck, re.MULTILINE)
             if not match:
                 raise MeasurementError(f"bit{step}.spice: no {name}")
             inductors[name] = float(match.group(1)) * 1e-9
@@ -161,16 +166,16 @@ class CornerData:
     drawn: dict
 
 
-def tolerance_variants():
-    """Factors (hp, lp, ret) of one bit: nominal, common shifts, and every 1 percent pattern."""
-    variants = {"nominal": (1.0, 1.0, 1.0), "common+": (1 + COMMON,) * 3, "common-": (1 - COMMON,) * 3}
-    for signs in itertools.product((-1, 0, 1), repeat=3):
-        if any(signs):
-            variants[signs] = tuple(1 + SINGLE * sign for sign in signs)
-    return variants
+def single_factors(signs):
+    """Factors (hp, lp, ret) of one bit for a 1 percent step of each group by its sign."""
+    return tuple(1 + SINGLE * sign for sign in signs)
 
 
-VARIANTS = tolerance_variants()
+def shifted(factors, common):
+    return tuple(value * (1 + common) for value in factors)
+
+
+NOMINAL = (1.0, 1.0, 1.0)
 
 
 class Surrogate:
@@ -187,18 +192,19 @@ class Surrogate:
         self.base = {}
         for name, data in corners.items():
             for step in STEPS:
-                self.base[name, step] = self.nodal(name, step, drawings[step], True, (1.0, 1.0, 1.0))
+                self.base[name, step] = self.nodal(name, step, drawings[step], True, NOMINAL, 1.0)
 
-    def nodal(self, corner, step, drawing, count, tolerance):
+    def nodal(self, corner, step, drawing, count, tolerance, self_cap):
         data = self.corners[corner]
         design = design_of(drawing, self.nominal)
         drawn = replace(data.drawn[step], mim_count=count)
         return np.array([y_to_s(port_admittance(design, data.switch, self.nominal, high_pass, drawn=drawn,
-                                                tolerance=tolerance)[0]) for high_pass in (True, False)])
+                                                tolerance=tolerance, self_cap=self_cap)[0])
+                         for high_pass in (True, False)])
 
-    def bit(self, corner, step, drawing, count=True, tolerance=(1.0, 1.0, 1.0)):
+    def bit(self, corner, step, drawing, count=True, tolerance=NOMINAL, self_cap=1.0):
         """(mode, state, f, 2, 2) of one bit fed at its input."""
-        delta = self.nodal(corner, step, drawing, count, tolerance) - self.base[corner, step]
+        delta = self.nodal(corner, step, drawing, count, tolerance, self_cap) - self.base[corner, step]
         return np.array([self.corners[corner].blocks.bits[step, "in", mode] + delta for mode in model.MODES])
 
 
@@ -226,28 +232,36 @@ def case_figures(surrogate, drawings):
     """Worst over the source signs of every tolerance case and view at every corner.
 
     Returns {(corner, view, case): figures}; the combination case takes every group at the
-    1 percent sign that raised the RMS phase error alone, and the mirror every sign reversed.
+    1 percent sign that raised the RMS phase error alone, the mirror every sign reversed, and
+    both again with the common shift on top, up and down.
     """
     results = {}
     for corner, data in surrogate.corners.items():
         stage = data.blocks.stage
         bits = {}
 
-        def bit(step, view, key):
-            if (step, view, key) not in bits:
-                bits[step, view, key] = surrogate.bit(corner, step, drawings[step], view == "magic", VARIANTS[key])
-            return bits[step, view, key]
+        def bit(step, view, factors, self_cap):
+            key = (step, view, factors, self_cap)
+            if key not in bits:
+                bits[key] = surrogate.bit(corner, step, drawings[step], view == "magic", factors, self_cap)
+            return bits[key]
 
-        def run(view, keys, combinations=UNIFORM):
-            values = macro_figures(chain({step: bit(step, view, key) for step, key in zip(STEPS, keys)}, stage))
+        def run(view, factors, self_cap=1.0, combinations=UNIFORM):
+            chained = chain({step: bit(step, view, factors[step], self_cap) for step in STEPS}, stage)
+            values = macro_figures(chained)
             return {name: (float(np.min(value[combinations])) if name == "s21_db" else float(np.max(value[combinations])))
                     for name, value in values.items()}
 
-        results[corner, "magic", "modes"] = run("magic", ("nominal",) * 3, slice(None))
+        def every(factors):
+            return {step: factors for step in STEPS}
+
+        results[corner, "magic", "modes"] = run("magic", every(NOMINAL), combinations=slice(None))
 
         for view in ("magic", "physical"):
-            for case in ("nominal", "common+", "common-"):
-                results[corner, view, case] = run(view, (case,) * 3)
+            results[corner, view, "nominal"] = run(view, every(NOMINAL))
+            for sign, label in ((1, "+"), (-1, "-")):
+                results[corner, view, f"common{label}"] = run(view, every(shifted(NOMINAL, sign * COMMON)))
+                results[corner, view, f"selfcap{label}"] = run(view, every(NOMINAL), 1 + sign * SELF_CAP)
 
         # single groups, then their worst combination, on the netlist as signed off
         signs = {}
@@ -255,16 +269,19 @@ def case_figures(surrogate, drawings):
             for index, group in enumerate(GROUPS):
                 rise = {}
                 for sign in (1, -1):
-                    key = tuple(sign if place == index else 0 for place in range(3))
-                    keys = tuple(key if other == step else "nominal" for other in STEPS)
+                    factors = every(NOMINAL)
+                    factors[step] = single_factors(tuple(sign if place == index else 0 for place in range(3)))
                     name = f"{group}{step}{'+' if sign > 0 else '-'}"
-                    results[corner, "magic", name] = run("magic", keys)
+                    results[corner, "magic", name] = run("magic", factors)
                     rise[sign] = results[corner, "magic", name]["rms_deg"]
                 signs[step, index] = raising_sign(rise[1], rise[-1])
         for mirror, case in ((1, "combination"), (-1, "mirror")):
-            keys = tuple(tuple(mirror * signs[step, index] for index in range(3)) for step in STEPS)
+            factors = {step: single_factors(tuple(mirror * signs[step, index] for index in range(3))) for step in STEPS}
             for view in ("magic", "physical"):
-                results[corner, view, case] = run(view, keys)
+                results[corner, view, case] = run(view, factors)
+                for sign, label in ((1, "+"), (-1, "-")):
+                    moved = {step: shifted(value, sign * COMMON) for step, value in factors.items()}
+                    results[corner, view, f"{case} common{label}"] = run(view, moved)
     return results
 
 
@@ -333,14 +350,17 @@ def drawings_of(vector, reference):
     return drawings
 
 
-def bounds_of(reference):
+def bounds_of(reference, span=SPAN):
     bounds = []
     for step in STEPS:
         d = reference[step]
-        bounds += [tuple(d.nf_hp * f for f in FINGER_RANGE), tuple(d.nf_lp * f for f in FINGER_RANGE)]
-        bounds += [tuple(d.side_hp * f for f in SIDE_RANGE), tuple(min(30.0, d.side_lp * f) for f in SIDE_RANGE)]
-        bounds += [tuple(value * 1e9 * f for f in INDUCTOR_RANGE) for value in (d.l_hp, d.l_lp)]
-        bounds += [(d.l_ret * 1e9, d.l_ret * 1e9 * 1.5)]
+        fingers, sides = (1 - 2 * span, 1 + 2 * span), (1 - span, 1 + span)
+        bounds += [tuple(d.nf_hp * f for f in fingers), tuple(d.nf_lp * f for f in fingers)]
+        bounds += [tuple(min(MIM_SIDE_UM, side * f) for f in sides) for side in (d.side_hp, d.side_lp)]
+        # a little over the largest inductor, so that a start on it stays inside after scaling; the
+        # values are rounded to 10 pH
+        for value in (d.l_hp, d.l_lp, d.l_ret):
+            bounds.append(tuple(min(value * f, INDUCTOR_MAX_H) * 1e9 + 1e-6 for f in sides))
     return bounds
 
 
@@ -367,9 +387,9 @@ WIDTH_FREE = np.array([index for index in range(21) if index % 7 > 1])
 
 
 def search(surrogate, reference, iterations=DE_ITERATIONS, fixed_widths=False, workers=1,
-           budget_weight=BUDGET_WEIGHT, margin=BUDGET_MARGIN, start=None):
+           budget_weight=BUDGET_WEIGHT, margin=BUDGET_MARGIN, start=None, span=SPAN):
     objective = Objective(surrogate, reference, fixed_widths, budget_weight, margin)
-    bounds, start = bounds_of(reference), vector_of(start or reference)
+    bounds, start = bounds_of(reference, span), vector_of(start or reference)
     if fixed_widths:
         bounds, start = [bounds[index] for index in WIDTH_FREE], start[WIDTH_FREE]
     found = differential_evolution(objective, bounds, seed=DE_SEED, popsize=DE_POPULATION,
@@ -384,11 +404,15 @@ def search(surrogate, reference, iterations=DE_ITERATIONS, fixed_widths=False, w
 # ----------------------------------------------------------------------------
 # Data and report
 # ----------------------------------------------------------------------------
-def gather(out, corners=CORNERS):
+def gather(out, corners=CORNERS, reuse=False):
+    def run(bench, corner):
+        folder = Path(out) / bench / corner / "spec" / bench / corner
+        return folder if reuse and folder.is_dir() else simulate(bench, corner, out)
+
     data = {}
     for corner in corners:
-        switch = read_corner(simulate("switch_char", corner, out))
-        folder = simulate("order", corner, out)
+        switch = read_corner(run("switch_char", corner))
+        folder = run("order", corner)
         text = (folder / "cells.spice").read_text()
         drawn = {step: fit(text, f"bit{step}_core") for step in STEPS}
         data[corner] = CornerData(switch, model.read_blocks(folder), drawn)
@@ -418,7 +442,7 @@ def sensitivities(surrogate, drawings):
             steps = {}
             for index, group in enumerate(GROUPS):
                 for sign in (1, -1):
-                    factors = tuple(1 + sign * SINGLE if place == index else 1.0 for place in range(3))
+                    factors = single_factors(tuple(sign if place == index else 0 for place in range(3)))
                     s = surrogate.bit(corner, step, drawings[step], True, factors)[0]
                     steps[group, sign] = s[0, :, 1, 0] / s[1, :, 1, 0]
             for group in GROUPS:
@@ -457,7 +481,7 @@ def annotate(sheet, drawing, typical):
         elif line.startswith("T {c_lp "):
             value = typical.mim_cap(drawing.side_lp)
             line = re.sub(r"^T \{[^}]*\}", f"T {{c_lp {value * 1e12:.3f} pF a side, centred with the other bits on "
-                          f"the macro, return inductor tuned out}}", line)
+                          f"the macro, with the return at the series inductor's tap}}", line)
         line = line.replace("Element values come from indigo_vane.optimize_bits",
                             "Element values come from indigo_vane.centre_bits")
         lines.append(line)
@@ -487,9 +511,9 @@ def write_sources(chosen, typical, root=ROOT):
         schematic.write_text(annotate(sheet, drawing, typical))
         deck = Path(root) / "spice" / f"bit{step}.spice"
         lines = deck.read_text()
-        for prefix, group, value in (("xlhp[ab]", "hp", drawing.l_hp), ("xllp", "lp", drawing.l_lp),
-                                     ("xlrt[ab]", "ret", drawing.l_ret)):
-            lines = substitute(lines, rf"^({prefix} .* l=\{{)[0-9.]+(n\*tol_{group}\}})",
+        for prefix, group, value in (("xlhp[ab]", "hp", drawing.l_hp), ("xllp[ab]", "lp", drawing.l_lp),
+                                     ("xlrt", "ret", drawing.l_ret)):
+            lines = substitute(lines, rf"^({prefix} .* l=)[0-9.]+(n tol=\{{tol_{group}\}})",
                                rf"\g<1>{value * 1e9:.2f}\g<2>", deck)
         deck.write_text(lines)
     cores.write_text(text)
@@ -513,6 +537,8 @@ def main(argv=None):
     parser.add_argument("--start", help="start the search from the values of this JSON file")
     parser.add_argument("--margin", type=float, default=BUDGET_MARGIN, help="bit budgets held to this fraction")
     parser.add_argument("--budget-weight", type=float, default=BUDGET_WEIGHT, help="0 centres on the macro alone")
+    parser.add_argument("--span", type=float, default=SPAN, help="search within this fraction of the drawn values")
+    parser.add_argument("--reuse", action="store_true", help="take the runs already in --out, made on the drawn values")
     arguments = parser.parse_args(argv)
     try:
         reference = read_drawings()
@@ -520,12 +546,13 @@ def main(argv=None):
             write_sources(read_json(arguments.write), read_corner(simulate("switch_char", TYPICAL, arguments.out)))
             return 0
         start = read_json(arguments.start) if arguments.start else None
-        surrogate = Surrogate(gather(arguments.out), reference)
+        surrogate = Surrogate(gather(arguments.out, reuse=arguments.reuse), reference)
         report(case_figures(surrogate, reference), "drawn")
         chosen = reference if arguments.evaluate else search(surrogate, reference, arguments.iterations,
                                                              workers=arguments.workers,
                                                              budget_weight=arguments.budget_weight,
-                                                             margin=arguments.margin, start=start)
+                                                             margin=arguments.margin, start=start,
+                                                             span=arguments.span)
         results = case_figures(surrogate, chosen)
         report(results, "chosen")
         for step in STEPS:

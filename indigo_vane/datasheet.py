@@ -9,7 +9,11 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from . import runs, states, wakeup
+from .bits_network import inductor_admittance, resonance, self_capacitance
+from .bits_switch import CENTRE_HZ
 from .runs import join_words
 from .sdata import MeasurementError
 
@@ -27,7 +31,7 @@ PLOTS = {
     "wakeup":      "plot_wakeup.png",
 }
 WAKE_BENCHES = tuple(wakeup.BENCHES)
-INDUCTOR_ROLES = {"lhp": "high-pass shunt", "llp": "low-pass series", "lrt": "low-pass return"}
+INDUCTOR_ROLES = {"lhp": "high-pass shunt", "llp": "low-pass series half", "lrt": "low-pass return at the tap"}
 
 
 # ----------------------------------------------------------------------------
@@ -295,19 +299,36 @@ def noise_note(configurations):
             f"eight states, and the table gives the worst of them.")
 
 
-def inductor_table(root):
-    body = []
+INDUCTOR_LINE = re.compile(r"^x(l[a-z]{2})[ab]?\s+\S+\s+\S+\s+ind_q10\s+l=([\d.]+)n\s+tol=\{tol_[a-z]+\}\s+"
+                           r"cs=\{tol_cs\}\s*$")
+INDUCTOR_COUNTS = {"lhp": 2, "llp": 2, "lrt": 1}
+
+
+def inductor_parts(root):
+    """(bit, role, count, low-frequency inductance in H) of every inductor group, from the bit decks."""
+    parts = []
     for bit in ("45", "180", "90"):
         path = Path(root) / "spice" / f"bit{bit}.spice"
         values = {}
         for line in path.read_text().splitlines():
-            found = re.match(r"^x(l[a-z]{2})[ab]?\s+\S+\s+\S+\s+ind_q10\s+l=\{([\d.]+)n\*tol_[a-z]+\}\s*$", line)
-            if found:
-                values.setdefault(found.group(1), set()).add(found.group(2))
-        if sorted(values) != sorted(INDUCTOR_ROLES) or any(len(found) != 1 for found in values.values()):
+            if found := INDUCTOR_LINE.match(line):
+                values.setdefault(found.group(1), []).append(found.group(2))
+        if sorted(values) != sorted(INDUCTOR_ROLES) or any(len(set(found)) != 1 or len(found) != INDUCTOR_COUNTS[role]
+                                                           for role, found in values.items()):
             raise MeasurementError(f"{path}: the inductor lines are not as expected")
-        body.append([f"bit{bit}"] + [values[role].pop() for role in ("lhp", "llp", "lrt")])
-    return table(["Bit", "High-pass shunt, 2 (nH)", "Low-pass series, 1 (nH)", "Low-pass return, 2 (nH)"], body)
+        parts += [(bit, role, INDUCTOR_COUNTS[role], float(values[role][0]) * 1e-9) for role in ("lhp", "llp", "lrt")]
+    return parts
+
+
+def inductor_table(root):
+    body = []
+    for bit, role, count, value in inductor_parts(root):
+        impedance = 1 / inductor_admittance(value, np.array([CENTRE_HZ]))[0]
+        body.append([f"bit{bit}", INDUCTOR_ROLES[role], str(count), f"{value * 1e9:.2f}",
+                     f"{impedance.imag / (2 * np.pi * CENTRE_HZ) * 1e9:.2f}", f"{impedance.imag / impedance.real:.1f}",
+                     f"{self_capacitance(value) * 1e15:.0f}", f"{resonance(value) / 1e9:.1f}"])
+    return table(["Bit", "Position", "Parts", "L at low frequency (nH)", "L at 2.4 GHz (nH)", "Q at 2.4 GHz",
+                  "Self-capacitance (fF)", "Self-resonance (GHz)"], body)
 
 
 def core_table(configurations):
@@ -592,7 +613,11 @@ def write_datasheet(configurations, root=ROOT):
     text += ["The wakeup testbench releases en 0.5 ns after a clock edge, so that the clock gate waits almost "
              "a whole period, and steps the word from 7 to 1 and 2 while ready. The wakeup_pd testbench starts "
              "from the active operating point with word 2, drops en, holds the macro in power-down for 304 ns and "
-             "releases en with word 7 about 1 ns before a clock edge. The rows are listed below.",
+             "releases en with word 7 about 1 ns before a clock edge. That is a short power-down, after which "
+             "several bias nodes are still far from their power-down levels. The wakeup testbench starts from the "
+             "power-down operating point, so it covers a long power-down. Until en falls, the wakeup_pd testbench "
+             "holds the sequencer's outputs with ideal switches, which open with the en edge and take no part in "
+             "the wake-up. The rows are listed below.",
              "",
              characteristics(timing),
              "",
@@ -644,12 +669,14 @@ def write_datasheet(configurations, root=ROOT):
     text += ["## 8. Inductor tolerance", "",
              "The inductors are lumped parts outside the drawn cores, and no corner moves them. The tolerance "
              "testbench runs the eight states at both signs of the source's DC level with every inductor 3 "
-             "percent high and low, with each of the nine inductor groups 1 percent high and low (the high-pass "
-             "shunt pair, the low-pass series inductor and the low-pass return pair of each bit), and with every "
-             "group at the step that raised the RMS phase error, together with its mirror. The nominal case, "
-             "the common steps and the combination also run on the cores without the metal4 capacitance that "
-             "Magic counts across each MIM top plate, which the MIM model already holds. Each row is the worst "
-             "over these cases and both netlists, and the inductor values are listed in section 9.3.",
+             "percent high and low, with every self-capacitance 10 percent high and low, with each of the nine "
+             "inductor groups 1 percent high and low (the high-pass shunt pair, the low-pass series halves and "
+             "the return of each bit), and with every group at the step that raised the RMS phase error, "
+             "together with its mirror, each also with the common 3 percent on top in both directions. The "
+             "nominal case, the common and self-capacitance steps and the combinations also run on the cores "
+             "without the metal4 capacitance that Magic counts across each MIM top plate, which the MIM model "
+             "already holds. Each row is the worst over these cases and both netlists, and the inductors are "
+             "listed in section 9.3.",
              "",
              characteristics(tolerance),
              ""]
@@ -669,22 +696,25 @@ def write_datasheet(configurations, root=ROOT):
              "of the user's source: a real switch is symmetric, and in the high-pass states no DC passes bit45 "
              "at all. The testbenches bound the ambiguity by running with the source at +1 uV and at -1 uV, "
              "which sets the sign at most switches, and every figure of this datasheet is the worse of the two. "
-             "A check that forced the modes at the nodes between the bits (10 nA injected at n1, n2 and n3 in "
+             "A check that forced the modes at the nodes between the bits (1 uA injected at n1, n2 and n3 in "
              "all sign combinations) stayed within that bound (design notes). The table gives both signs from "
              "the states bench of this sign-off run.",
              "",
              sign_table(macro["folder"], corners),
              "",
              "### 9.3 Off-chip inductors", "",
-             "The inductors of the bits are lumped parts outside the drawn cores, simulated as an inductance in "
-             "series with the resistance that gives a Q of 10 at 2.4 GHz. Each value is the effective inductance "
-             "at 2.4 GHz between the core's terminal and its return, with the bond wire and the route included, "
-             "so the part itself must be chosen smaller by their share. The design holds its rows with every "
-             "inductor 3 percent above or below its value together (one reel, one metal thickness) and each "
-             "group (a bit's high-pass shunt pair, its low-pass series inductor, its low-pass return pair) "
-             "a further 1 percent apart from the others, which the tolerance bench covers. The model has no "
-             "self-resonance, so parts must be chosen to resonate well above the band, and the large low-pass "
-             "return inductors need the most care. The values are listed below.",
+             "The inductors of the bits are lumped parts outside the drawn cores. Each is simulated as its "
+             "inductance in series with the resistance that gives a Q of 10 at 2.4 GHz, and with a capacitance "
+             "across it that follows the kit's three spirals (25.15 fF plus 17.11 fF per nH), so every part "
+             "resonates on its own. No part resonates below 5 GHz, twice the top of the band, even with its "
+             "capacitance 10 percent high. Each low-pass series inductor is split in two halves, and one return "
+             "inductor at their tap takes the arm's inner switch terminals to vss. The values are taken between "
+             "the core's terminal and its return, with the bond wire and the route included, so the part itself "
+             "must be chosen smaller by their share. The design holds its rows with every inductor 3 percent "
+             "above or below its value together (one reel, one metal thickness), each group (a bit's high-pass "
+             "shunt pair, its low-pass series halves, its return) a further 1 percent apart from the others, "
+             "both at once, and every self-capacitance 10 percent high or low, which the tolerance testbench "
+             "covers. The parts are listed below.",
              "",
              inductor_table(root),
              ""]

@@ -6,14 +6,15 @@ import json
 import math
 import subprocess
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
 from scipy.optimize import differential_evolution, minimize
 
-from .bits_network import BitDesign, bit_figures, fingers, mim_layout, snap, textbook
+from .bits_network import INDUCTOR_MAX_H, BitDesign, bit_figures, fingers, mim_layout, resonance, snap, textbook
 from .bits_switch import CENTRE_HZ, RESISTOR_WIDTH_UM, read_corner
+from .parasitics import fit
 from .sdata import MeasurementError, read_wrdata
 
 CONFIG  = "signoff/indigo_vane.toml"
@@ -50,15 +51,16 @@ class Bit:
 # bit180 gets no return loss margin at tt, because it cannot reach -20 dB
 # there without a far larger loss
 BITS = {
-    45: Bit(45.0, 1.5, 1.0, 20e-9, 2.0),
-    180: Bit(180.0, 2.5, 2.0, 40e-9, 0.0),
-    90: Bit(90.0, 2.0, 1.3, 20e-9, 2.0),
+    45: Bit(45.0, 1.5, 1.0, 2e-9, 2.0),
+    180: Bit(180.0, 2.5, 2.0, 2e-9, 0.0),
+    90: Bit(90.0, 2.0, 1.3, 2e-9, 2.0),
 }
 
-# bounds: widths in um, other elements as factors of the textbook value
+# bounds: widths in um, other elements as factors of the textbook value, no
+# inductor above the largest that resonates clear of the band
 WIDTH_BOUNDS_UM = (60.0, 400.0)
 ELEMENT_FACTOR  = (0.4, 2.5)
-RETURN_FACTOR   = (1.0, 2.0)
+INDUCTOR_MIN_H  = 0.2e-9
 
 DE_SEED           = 7
 DE_POPULATION     = 12
@@ -74,7 +76,10 @@ def simulate(bench, corner, out):
     folder = Path(out) / bench / corner
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(folder)]
     done = subprocess.run(command, capture_output=True, text=True)
-    if done.returncode != 0:
+    rows = [line for line in done.stdout.splitlines() if line.startswith("row ")]
+    # a row missed still leaves the bench's data, which a search starting off centre needs
+    measured = rows and all(", met " in line or ", missed " in line for line in rows)
+    if done.returncode != 0 and not measured:
         raise MeasurementError(f"{bench} at {corner} failed:\n{done.stdout}{done.stderr}")
     return folder / "spec" / bench / corner
 
@@ -105,9 +110,12 @@ def design_of(vector, reference):
 
 
 def bounds_of(bit, reference):
-    element = [tuple(math.log(factor) for factor in ELEMENT_FACTOR)] * 4
-    ret = tuple(math.log(factor * bit.return_min / reference.l_ret) for factor in RETURN_FACTOR)
-    return [WIDTH_BOUNDS_UM, WIDTH_BOUNDS_UM] + element + [ret]
+    low, high = (math.log(factor) for factor in ELEMENT_FACTOR)
+    capacitors = [(low, high)]
+    inductors = [(math.log(INDUCTOR_MIN_H / getattr(reference, name)), math.log(INDUCTOR_MAX_H / getattr(reference, name)))
+                 for name in ("l_hp", "l_lp")]
+    ret = (math.log(bit.return_min / reference.l_ret), math.log(INDUCTOR_MAX_H / reference.l_ret))
+    return [WIDTH_BOUNDS_UM, WIDTH_BOUNDS_UM] + capacitors + inductors + capacitors + [ret]
 
 
 def penalties(bit, figures, margin, rl_margins_db):
@@ -132,14 +140,15 @@ def penalties(bit, figures, margin, rl_margins_db):
     return total
 
 
-def evaluate(design, bit, corners, z_load):
+def evaluate(design, bit, corners, z_load, drawn=None):
     """({corner: mean figures}, {corner: worst figures})."""
-    both = {name: bit_figures(design, corner, corners[TYPICAL], bit.step_deg, z_load) for name, corner in corners.items()}
+    both = {name: bit_figures(design, corner, corners[TYPICAL], bit.step_deg, z_load, drawn)
+            for name, corner in corners.items()}
     return {name: pair[0] for name, pair in both.items()}, {name: pair[1] for name, pair in both.items()}
 
 
-def cost(design, bit, corners, z_load):
-    mean, worst = evaluate(design, bit, corners, z_load)
+def cost(design, bit, corners, z_load, drawn=None):
+    mean, worst = evaluate(design, bit, corners, z_load, drawn)
     typical = mean[TYPICAL]
     loss_typical = 0.5 * (typical["loss_hp_db"] + typical["loss_lp_db"])
     loss_all = np.mean([0.5 * (values["loss_hp_db"] + values["loss_lp_db"]) for values in mean.values()])
@@ -150,20 +159,21 @@ def cost(design, bit, corners, z_load):
 # ----------------------------------------------------------------------------
 # Search
 # ----------------------------------------------------------------------------
-def optimise(bit, corners, z_load=50.0, iterations=DE_ITERATIONS):
-    reference = textbook(bit.step_deg, bit.return_min)
+def optimise(bit, corners, z_load=50.0, iterations=DE_ITERATIONS, drawn=None):
+    reference = textbook(bit.step_deg, INDUCTOR_MAX_H)
     bounds = bounds_of(bit, reference)
-    start = np.array([reference.w_hp, reference.w_lp, 0.0, 0.0, 0.0, 0.0, 0.0])
+    start = np.array([reference.w_hp, reference.w_lp] + [min(max(0.0, low), high) for low, high in bounds[2:]])
 
     def objective(vector):
-        return cost(design_of(vector, reference), bit, corners, z_load)
+        return cost(design_of(vector, reference), bit, corners, z_load, drawn)
 
     # global search, then a local polish
     found = differential_evolution(objective, bounds, seed=DE_SEED, popsize=DE_POPULATION, maxiter=iterations,
                                    tol=0, polish=False, init="latinhypercube", x0=start)
     polished = minimize(objective, found.x, method="Nelder-Mead", bounds=bounds,
                         options={"maxiter": POLISH_ITERATIONS, "xatol": 1e-4, "fatol": 1e-6})
-    return snap(design_of(polished.x, reference), corners[TYPICAL])
+    chosen = snap(design_of(polished.x, reference), corners[TYPICAL])
+    return replace(chosen, **{name: min(getattr(chosen, name), INDUCTOR_MAX_H) for name in ("l_hp", "l_lp", "l_ret")})
 
 
 # ----------------------------------------------------------------------------
@@ -188,7 +198,7 @@ def schematic_values(design, typical):
     return values
 
 
-def describe(name, design, bit, corners, z_load):
+def describe(name, design, bit, corners, z_load, drawn=None):
     typical = corners[TYPICAL]
     print(f"bit{name}")
     for arm, width in (("hp", design.w_hp), ("lp", design.w_lp)):
@@ -200,8 +210,8 @@ def describe(name, design, bit, corners, z_load):
         layout = mim_layout(value, typical, series)
         print(f"  {label:10}  {value * 1e12:7.4f} pF  cap_mim_m3_1 {layout.count} x W = L = {layout.side_um:.2f} um")
     for label, value in (("l_hp", design.l_hp), ("l_lp", design.l_lp), ("l_ret", design.l_ret)):
-        print(f"  {label:10}  {value * 1e9:7.2f} nH  ind_q10")
-    mean, worst = evaluate(design, bit, corners, z_load)
+        print(f"  {label:10}  {value * 1e9:7.2f} nH  ind_q10, self-resonant at {resonance(value) / 1e9:.1f} GHz")
+    mean, worst = evaluate(design, bit, corners, z_load, drawn)
     print(f"  {'corner':8} {'loss hp':>8} {'loss lp':>8} {'rl':>8} {'imbal':>7} {'phase':>7}   worst pairing of switch modes")
     for corner in mean:
         line = f"  {corner:8}"
@@ -218,17 +228,22 @@ def main(argv=None):
     parser.add_argument("--bit90-amp", action="store_true", help="tune bit90 into the gain stage's input at tt")
     parser.add_argument("--iterations", type=int, default=DE_ITERATIONS)
     parser.add_argument("--json", help="write the chosen values here")
+    parser.add_argument("--drawn", action="store_true", help="the drawn cores' wiring in place of the estimates")
     arguments = parser.parse_args(argv)
     try:
         corners = characterise(arguments.out)
+        wiring = {}
+        if arguments.drawn:
+            text = (simulate("order", TYPICAL, arguments.out) / "cells.spice").read_text()
+            wiring = {name: fit(text, f"bit{name}_core") for name in arguments.bits}
         frequency = corners[TYPICAL].frequency
         chosen = {}
         for name in arguments.bits:
             z_load = 50.0
             if name == 90 and arguments.bit90_amp:
                 z_load = amplifier_load(arguments.out, frequency)
-            design = optimise(BITS[name], corners, z_load, arguments.iterations)
-            describe(name, design, BITS[name], corners, z_load)
+            design = optimise(BITS[name], corners, z_load, arguments.iterations, wiring.get(name))
+            describe(name, design, BITS[name], corners, z_load, wiring.get(name))
             chosen[name] = schematic_values(design, corners[TYPICAL])
         if arguments.json:
             Path(arguments.json).write_text(json.dumps(chosen, indent=2) + "\n")

@@ -12,6 +12,8 @@ TONE_HZ = 2.4e9
 SOURCE_OHM = 50.0
 LOAD_OHM = 50.0
 LEAST_LEVELS = 4
+STATES = 8
+WORD_LINES = ("v(d45)", "v(d90)", "v(d180)")
 
 
 def fundamental(time, values, frequency=TONE_HZ):
@@ -54,13 +56,40 @@ def compression_point(levels_dbm, gains_db):
     return float(np.interp(1.0, drop[index - 1:index + 1], levels[index - 1:index + 1]))
 
 
-def read_levels(folder):
+def highest_gain_state(folder):
+    """The word whose small-signal gain at the tone is highest, from the bench's ac point of each word."""
+    gains = []
+    for state in range(STATES):
+        frequency, vectors = read_wrdata(folder / f"gain_state{state}.txt", ["v(rfsrc)", "v(rfout)"])
+        if len(frequency) != 1 or abs(frequency[0] - TONE_HZ) > 1.0:
+            raise MeasurementError(f"gain_state{state}.txt: not one point at the tone")
+        gains.append(float(np.abs(vectors["v(rfout)"][0] / vectors["v(rfsrc)"][0])))
+    return int(np.argmax(gains))
+
+
+def word_of(vectors, path):
+    """The word that a record's driver inputs hold, bit45 the least significant bit."""
+    word = 0
+    for place, name in enumerate(WORD_LINES):
+        values = vectors[name]
+        high, low = values > 0.9 * np.max(np.abs(values)) - 1e-9, np.abs(values) < 1e-6
+        if np.all(high) and np.max(values) > 1.0:
+            word |= 1 << place
+        elif not np.all(low):
+            raise MeasurementError(f"{path.name}: {name} is neither high nor low")
+    return word
+
+
+def read_levels(folder, state=None):
+    """Levels and gains of the records; each record must hold the given word."""
     levels, gains = [], []
     for path in sorted(folder.glob("p1db*.txt")):
         match = re.fullmatch(r"p1db(-?\d+(?:\.\d+)?)\.txt", path.name)
         if not match:
             raise MeasurementError(f"{path.name}: not a level's record")
-        time, vectors = read_wrdata(path, ["v(rfsrc)", "v(rfout)"], complex_values=False)
+        time, vectors = read_wrdata(path, ["v(rfsrc)", "v(rfout)", *WORD_LINES], complex_values=False)
+        if state is not None and word_of(vectors, path) != state:
+            raise MeasurementError(f"{path.name}: word {word_of(vectors, path)}, not the highest-gain state {state}")
         levels.append(float(match[1]))
         gains.append(gain_db(fundamental(time, vectors["v(rfsrc)"]), fundamental(time, vectors["v(rfout)"])))
     return np.array(levels), np.array(gains)
@@ -68,7 +97,10 @@ def read_levels(folder):
 
 def main():
     try:
-        levels, gains = read_levels(run_folder())
+        folder = run_folder()
+        state = highest_gain_state(folder)
+        levels, gains = read_levels(folder, state)
+        print_figure("state", state)
         print_figure("gain_small_db", float(gains[np.argmin(levels)]))
         print_figure("ip1db_dbm", compression_point(levels, gains))
     except MeasurementError as error:

@@ -26,8 +26,10 @@ CONTROL_FAILURE = re.compile(r"no such (command|file|vector|device)|not found|no
 # ----------------------------------------------------------------------------
 COMMON = "ltol"
 GROUPS = tuple(f"ltol{bit}_{part}" for bit in ("45", "180", "90") for part in ("hp", "lp", "ret"))
+SELF_CAP = "lcs"
 COMMON_STEP = 0.03
 GROUP_STEP = 0.01
+SELF_CAP_STEP = 0.10
 
 # Magic's netlist as signed off, and the same without the metal4 count over the MIMs
 VIEWS = ("magic", "physical")
@@ -42,10 +44,12 @@ def step_name(parameter, sign):
 
 
 def first_cases():
-    """Nominal, the common shifts and each group alone, as case name and factors."""
+    """Nominal, the common shifts, the self-capacitance shifts and each group alone, as case name and factors."""
     cases = {"nominal": {}}
     for sign in (1, -1):
         cases[step_name("common", sign)] = {COMMON: 1 + sign * COMMON_STEP}
+    for sign in (1, -1):
+        cases[step_name("selfcap", sign)] = {SELF_CAP: 1 + sign * SELF_CAP_STEP}
     for group in GROUPS:
         for sign in (1, -1):
             cases[step_name(group, sign)] = {group: 1 + sign * GROUP_STEP}
@@ -69,9 +73,13 @@ def pick_combination(rms):
 
 
 def combination_cases(signs):
-    """Every group at its picked step, and the mirror with every sign reversed."""
-    return {"combination": {group: 1 + sign * GROUP_STEP for group, sign in signs.items()},
-            "mirror": {group: 1 - sign * GROUP_STEP for group, sign in signs.items()}}
+    """Every group at its picked step, the mirror with every sign reversed, and both with the common shift on top."""
+    cases = {"combination": {group: 1 + sign * GROUP_STEP for group, sign in signs.items()},
+             "mirror": {group: 1 - sign * GROUP_STEP for group, sign in signs.items()}}
+    for name in ("combination", "mirror"):
+        for sign in (1, -1):
+            cases[step_name(f"{name}_common", sign)] = {**cases[name], COMMON: 1 + sign * COMMON_STEP}
+    return cases
 
 
 def describe(signs):
@@ -223,7 +231,7 @@ def write_physical(source, destination):
 # Simulation
 # ----------------------------------------------------------------------------
 def deck_text(netlist, cases):
-    parameters = [COMMON] + list(GROUPS)
+    parameters = [COMMON] + list(GROUPS) + [SELF_CAP]
     for name, factors in cases.items():
         unknown = set(factors) - set(parameters)
         if unknown:
@@ -342,7 +350,7 @@ def run_bench(folder):
     for case, case_folder in simulate(folder, "tolerance_magic_combination", netlist, combination).items():
         results[("magic", case)] = case_figures(case_folder)
 
-    physical_cases = {case: first[case] for case in ("nominal", "common_up", "common_down")}
+    physical_cases = {case: first[case] for case in ("nominal", "common_up", "common_down", "selfcap_up", "selfcap_down")}
     physical_cases.update(combination)
     for case, case_folder in simulate(folder, "tolerance_physical", physical, physical_cases).items():
         results[("physical", case)] = case_figures(case_folder)

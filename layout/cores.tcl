@@ -30,16 +30,16 @@
 #        ways); low-pass: the a-side shunt, then the b-side shunt.
 set SIZES {
     bit45_core {
-        hp {nf 28 rl 17.24 cw 21.31 names {M1 M2 R1 R2 C1 C2 C3 C4}}
-        lp {nf 32 rl 14.97 cw 9.28  names {M3 M4 R3 R4 C5 C6}}
+        hp {nf 48 rl 9.66 cw 27.35 names {M1 M2 R1 R2 C1 C2 C3 C4}}
+        lp {nf 56 rl 8.14 cw 9.18  names {M3 M4 R3 R4 C5 C6}}
     }
     bit180_core {
-        hp {nf 26 rl 18.65 cw 18.09 names {M1 M2 R1 R2 C1 C2}}
-        lp {nf 24 rl 20.28 cw 24.49 names {M3 M4 R3 R4 C3 C4}}
+        hp {nf 26 rl 18.65 cw 18.70 names {M1 M2 R1 R2 C1 C2}}
+        lp {nf 20 rl 24.53 cw 23.98 names {M3 M4 R3 R4 C3 C4}}
     }
     bit90_core {
-        hp {nf 52 rl 8.84 cw 24.25 names {M1 M2 R1 R2 C1 C2}}
-        lp {nf 60 rl 7.53  cw 13.33 names {M3 M4 R3 R4 C3 C4}}
+        hp {nf 52 rl 8.84 cw 23.64 names {M1 M2 R1 R2 C1 C2}}
+        lp {nf 50 rl 9.23  cw 13.30 names {M3 M4 R3 R4 C3 C4}}
     }
 }
 set FINGER_W 5

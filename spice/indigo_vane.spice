@@ -5,8 +5,10 @@
 .include bit180.spice
 .include bit90.spice
 
-* inductor tolerance: one common factor, and one a group for each bit
+* inductor tolerance: one common factor, one a group for each bit, and the
+* self-capacitance of every inductor
 .param ltol       = 1
+.param lcs        = 1
 .param ltol45_hp  = 1  ltol45_lp  = 1  ltol45_ret  = 1
 .param ltol180_hp = 1  ltol180_lp = 1  ltol180_ret = 1
 .param ltol90_hp  = 1  ltol90_lp  = 1  ltol90_ret  = 1
@@ -15,11 +17,11 @@
 
 * phase bits, 45 180 90
 xbit45  rfin n1   gh45  gl45  vss bit45
-+ tol_hp={ltol*ltol45_hp} tol_lp={ltol*ltol45_lp} tol_ret={ltol*ltol45_ret}
++ tol_hp={ltol*ltol45_hp} tol_lp={ltol*ltol45_lp} tol_ret={ltol*ltol45_ret} tol_cs={lcs}
 xbit180 n1   n2   gh180 gl180 vss bit180
-+ tol_hp={ltol*ltol180_hp} tol_lp={ltol*ltol180_lp} tol_ret={ltol*ltol180_ret}
++ tol_hp={ltol*ltol180_hp} tol_lp={ltol*ltol180_lp} tol_ret={ltol*ltol180_ret} tol_cs={lcs}
 xbit90  n2   n3   gh90  gl90  vss bit90
-+ tol_hp={ltol*ltol90_hp} tol_lp={ltol*ltol90_lp} tol_ret={ltol*ltol90_ret}
++ tol_hp={ltol*ltol90_hp} tol_lp={ltol*ltol90_lp} tol_ret={ltol*ltol90_ret} tol_cs={lcs}
 
 * gain stage and its bias
 xamp    n3   rfout vdd vss ib amp_on bias_en gain_stage

@@ -41,6 +41,8 @@ def ideal_corner(on_siemens_per_um=1e3, square=0.0):
 @pytest.fixture
 def lossless(monkeypatch):
     monkeypatch.setattr(bits_network, "Q_INDUCTOR", 1e12)
+    monkeypatch.setattr(bits_network, "SELF_CAP_F", 0.0)
+    monkeypatch.setattr(bits_network, "SELF_CAP_PER_H", 0.0)
     monkeypatch.setattr(bits_network, "WIRE_COMMON", 0.0)
     monkeypatch.setattr(bits_network, "WIRE_INNER", 0.0)
 
@@ -51,10 +53,11 @@ def lossless(monkeypatch):
 def test_textbook_90():
     design = bits_network.textbook(90.0, 20e-9)
     assert design.c_hp == pytest.approx(1.8757e-12, rel=1e-3)
-    assert design.l_lp == pytest.approx(2.3446e-9, rel=1e-3)
+    assert 2 * design.l_lp + design.l_lp ** 2 / 20e-9 == pytest.approx(2.3446e-9, rel=1e-3)
+    assert design.l_lp == pytest.approx(1.1390e-9, rel=1e-3)
     assert design.l_hp == pytest.approx(8.0049e-9, rel=1e-3)
     shunt = math.tan(math.radians(22.5)) / 50 / OMEGA
-    assert design.c_lp == pytest.approx(shunt + 1 / (OMEGA ** 2 * 20e-9), rel=1e-6)
+    assert design.c_lp == pytest.approx(shunt + 1 / (OMEGA ** 2 * (design.l_lp + 40e-9)), rel=1e-6)
 
 
 @pytest.mark.parametrize("step", [45.0, 90.0, 180.0])

@@ -70,11 +70,10 @@ def test_combination_takes_the_raising_sign(plus, minus, sign):
     assert centre_bits.raising_sign(plus, minus) == sign
 
 
-def test_tolerance_variants_cover_cases():
-    variants = centre_bits.VARIANTS
-    assert variants["common+"] == pytest.approx((1.03,) * 3)
-    assert variants[(1, 0, -1)] == pytest.approx((1.01, 1.0, 0.99))
-    assert len(variants) == 3 + 26
+def test_tolerance_factors():
+    assert centre_bits.single_factors((1, 0, -1)) == pytest.approx((1.01, 1.0, 0.99))
+    assert centre_bits.shifted(centre_bits.single_factors((1, 0, -1)), 0.03) == pytest.approx((1.0403, 1.03, 1.0197))
+    assert centre_bits.shifted(centre_bits.NOMINAL, -0.03) == pytest.approx((0.97,) * 3)
 
 
 # ----------------------------------------------------------------------------
@@ -108,6 +107,6 @@ def test_missing_arm_fails(tmp_path, cases):
 def test_garbled_inductor_fails(tmp_path, cases):
     root = project(tmp_path, cases)
     deck = root / "spice" / "bit90.spice"
-    deck.write_text(deck.read_text().replace("l={2.58n*tol_lp}", "l=2.58n"))
+    deck.write_text(deck.read_text().replace("l=2.58n tol={tol_lp}", "l=2.58n*tol_lp"))
     with pytest.raises(MeasurementError):
         centre_bits.read_drawings(root / "layout" / "cores.tcl", root / "spice")

@@ -273,3 +273,50 @@ def test_printed_figure_missing_or_garbled_fails(tmp_path):
     log.write_text("ipd_seq_ua = 0.6uA\n")
     with pytest.raises(MeasurementError, match="not a number"):
         datasheet.printed_figures(log, ("ipd_seq_ua",))
+
+
+# ----------------------------------------------------------------------------
+# Inductor parts
+# ----------------------------------------------------------------------------
+INDUCTOR_DECK = """.subckt bit{step} rfi rfo gh gl vss tol_hp=1 tol_lp=1 tol_ret=1 tol_cs=1
+xlhpa hp_a vss  ind_q10 l=6.50n tol={{tol_hp}} cs={{tol_cs}}
+xlhpb hp_b vss  ind_q10 l=6.50n tol={{tol_hp}} cs={{tol_cs}}
+xllpa lp_a lp_m ind_q10 l=1.50n tol={{tol_lp}} cs={{tol_cs}}
+xllpb lp_m lp_b ind_q10 l=1.50n tol={{tol_lp}} cs={{tol_cs}}
+xlrt  lp_m vss  ind_q10 l=5.80n tol={{tol_ret}} cs={{tol_cs}}
+.ends bit{step}
+"""
+
+
+def inductor_project(tmp_path):
+    (tmp_path / "spice").mkdir()
+    for step in ("45", "180", "90"):
+        (tmp_path / "spice" / f"bit{step}.spice").write_text(INDUCTOR_DECK.format(step=step))
+    return tmp_path
+
+
+def test_inductor_parts_at_band_centre(tmp_path):
+    root = inductor_project(tmp_path)
+    parts = datasheet.inductor_parts(root)
+    assert parts[:3] == [("45", "lhp", 2, pytest.approx(6.5e-9)), ("45", "llp", 2, pytest.approx(1.5e-9)),
+                         ("45", "lrt", 1, pytest.approx(5.8e-9))]
+    table = datasheet.inductor_table(root)
+    # 6.50 nH with its 136 fF reads 8.12 nH at 2.4 GHz and resonates at 5.3 GHz (ngspice, ind_q10)
+    rows = [[cell.strip() for cell in line.strip("|").split("|")] for line in table.splitlines()]
+    assert ["bit45", "high-pass shunt", "2", "6.50", "8.12", "10.0", "136", "5.3"] in rows
+
+
+def test_unequal_pair_fails(tmp_path):
+    root = inductor_project(tmp_path)
+    deck = root / "spice" / "bit180.spice"
+    deck.write_text(deck.read_text().replace("xlhpb hp_b vss  ind_q10 l=6.50n", "xlhpb hp_b vss  ind_q10 l=6.05n"))
+    with pytest.raises(MeasurementError):
+        datasheet.inductor_parts(root)
+
+
+def test_missing_return_fails(tmp_path):
+    root = inductor_project(tmp_path)
+    deck = root / "spice" / "bit90.spice"
+    deck.write_text("\n".join(line for line in deck.read_text().splitlines() if not line.startswith("xlrt")))
+    with pytest.raises(MeasurementError):
+        datasheet.inductor_parts(root)

@@ -10,14 +10,26 @@ from indigo_vane.sdata import MeasurementError
 TIME = np.arange(0, 5e-9, 2e-12)
 
 
-def write_level(folder, level, gain_db, harmonic=0.0, name=None):
+def write_level(folder, level, gain_db, harmonic=0.0, name=None, word=0):
     source = np.sqrt(8 * 50 * 1e-3 * 10 ** (level / 10))
     output = np.sqrt(2 * 50 * 1e-3 * 10 ** ((level + gain_db) / 10))
     phase = 2 * np.pi * 2.4e9 * TIME
-    rows = [" time v(rfsrc) v(rfout)"]
-    rows += [f" {t:.9e} {source * np.sin(p):.9e} {output * np.sin(p - 1.0) + harmonic * np.sin(2 * p):.9e}"
+    lines = " ".join(f"{1.8 * ((word >> place) & 1):.9e}" for place in range(3))
+    rows = [" time v(rfsrc) v(rfout) v(d45) v(d90) v(d180)"]
+    rows += [f" {t:.9e} {source * np.sin(p):.9e} {output * np.sin(p - 1.0) + harmonic * np.sin(2 * p):.9e} {lines}"
              for t, p in zip(TIME, phase)]
     (folder / (name or f"p1db{level:g}.txt")).write_text("\n".join(rows) + "\n")
+
+
+def write_states(folder, gains):
+    """One ac point at 2.4 GHz for each word, output over source by the given factor."""
+    for state, gain in enumerate(gains):
+        (folder / f"gain_state{state}.txt").write_text(
+            " frequency v(rfsrc) v(rfsrc) v(rfout) v(rfout)\n"
+            f" 2.400000000e+09 1.000000000e+00 0.000000000e+00 {0.3 * gain:.9e} {-0.4 * gain:.9e}\n")
+
+
+LEVELS = (-30, -20, -15, -12, -10, -9, -8, -7, -6, -4)
 
 
 def gain_curve(level):
@@ -46,13 +58,39 @@ def test_compression_point_known_curve(reverse):
 
 
 def test_main_from_records(tmp_path, monkeypatch, capsys):
-    for level in (-30, -20, -15, -12, -10, -9, -8, -7, -6, -4):
-        write_level(tmp_path, level, gain_curve(level), harmonic=0.01)
+    for level in LEVELS:
+        write_level(tmp_path, level, gain_curve(level), harmonic=0.01, word=5)
+    write_states(tmp_path, [1.0, 1.1, 0.9, 1.2, 1.0, 1.3, 0.8, 1.25])
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert p1db.main() == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["ip1db_dbm"]) == pytest.approx(-8.0, abs=0.05)
     assert float(printed["gain_small_db"]) == pytest.approx(10.0, abs=0.05)
+    assert printed["state"] == "5"
+
+
+@pytest.mark.parametrize("gains, state", [([1.0, 1.2, 1.1, 1.0, 1.0, 1.0, 1.0, 1.0], 1),
+                                          ([1.0, 1.1, 1.2, 1.0, 1.0, 1.0, 1.0, 1.0], 2)])
+def test_highest_gain_state_in_both_orders(tmp_path, gains, state):
+    write_states(tmp_path, gains)
+    assert p1db.highest_gain_state(tmp_path) == state
+
+
+def test_records_of_another_word_fail(tmp_path, monkeypatch):
+    for level in LEVELS:
+        write_level(tmp_path, level, gain_curve(level), word=0)
+    write_states(tmp_path, [1.0, 1.0, 1.0, 1.2, 1.0, 1.0, 1.0, 1.0])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert p1db.main() == 1
+
+
+def test_missing_state_fails(tmp_path, monkeypatch):
+    for level in LEVELS:
+        write_level(tmp_path, level, gain_curve(level))
+    write_states(tmp_path, [1.2] + [1.0] * 7)
+    (tmp_path / "gain_state6.txt").unlink()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert p1db.main() == 1
 
 
 def test_no_compression_fails():
@@ -64,13 +102,15 @@ def test_no_compression_fails():
 def test_too_few_levels_fail(tmp_path, monkeypatch):
     for level in (-30, -20, -10):
         write_level(tmp_path, level, gain_curve(level))
+    write_states(tmp_path, [1.2] + [1.0] * 7)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert p1db.main() == 1
 
 
 def test_garbled_record_fails(tmp_path, monkeypatch):
-    for level in (-30, -20, -15, -12, -10, -9, -8, -7, -6, -4):
+    for level in LEVELS:
         write_level(tmp_path, level, gain_curve(level))
-    (tmp_path / "p1db-9.txt").write_text(" time v(rfsrc) v(rfout)\n 0 1 x\n")
+    write_states(tmp_path, [1.2] + [1.0] * 7)
+    (tmp_path / "p1db-9.txt").write_text(" time v(rfsrc) v(rfout) v(d45) v(d90) v(d180)\n 0 1 x 0 0 0\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert p1db.main() == 1

@@ -107,8 +107,9 @@ def test_missing_core_fails(cases):
 # ----------------------------------------------------------------------------
 def test_first_cases():
     cases = tolerance.first_cases()
-    assert len(cases) == 21
+    assert len(cases) == 23
     assert cases["common_up"] == {"ltol": pytest.approx(1.03)} and cases["common_down"] == {"ltol": pytest.approx(0.97)}
+    assert cases["selfcap_up"] == {"lcs": pytest.approx(1.1)} and cases["selfcap_down"] == {"lcs": pytest.approx(0.9)}
     assert cases["ltol180_lp_up"] == {"ltol180_lp": pytest.approx(1.01)}
     assert cases["ltol90_ret_down"] == {"ltol90_ret": pytest.approx(0.99)}
 
@@ -128,6 +129,10 @@ def test_combination_takes_the_step_that_raised_the_error(flip):
     for group in tolerance.GROUPS:
         assert cases["combination"][group] == pytest.approx(1 + 0.01 * signs[group])
         assert cases["mirror"][group] == pytest.approx(1 - 0.01 * signs[group])
+        assert cases["mirror_common_up"][group] == pytest.approx(1 - 0.01 * signs[group])
+    assert cases["combination_common_up"]["ltol"] == pytest.approx(1.03)
+    assert cases["mirror_common_down"]["ltol"] == pytest.approx(0.97)
+    assert "ltol" not in cases["combination"] and len(cases) == 6
 
 
 def test_combination_with_a_missing_group_fails():

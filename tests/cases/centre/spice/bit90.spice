@@ -3,16 +3,17 @@
 * ============================================================================
 .include ind_q10.spice
 
-* Each inductor group takes a tolerance factor, 1 for the nominal part.
-.subckt bit90 rfi rfo gh gl vss tol_hp=1 tol_lp=1 tol_ret=1
+* Each inductor group takes a tolerance factor, 1 for the nominal part, and
+* tol_cs scales every self-capacitance.
+.subckt bit90 rfi rfo gh gl vss tol_hp=1 tol_lp=1 tol_ret=1 tol_cs=1
 xcore rfi rfo gh gl vss hp_a hp_b lp_a lp_b bit90_core
 
 * high-pass shunt inductors
-xlhpa hp_a vss ind_q10 l={4.86n*tol_hp}
-xlhpb hp_b vss ind_q10 l={4.86n*tol_hp}
+xlhpa hp_a vss  ind_q10 l=4.86n tol={tol_hp} cs={tol_cs}
+xlhpb hp_b vss  ind_q10 l=4.86n tol={tol_hp} cs={tol_cs}
 
-* low-pass series inductor and its returns to vss
-xllp  lp_a lp_b ind_q10 l={2.58n*tol_lp}
-xlrta lp_a vss  ind_q10 l={20.10n*tol_ret}
-xlrtb lp_b vss  ind_q10 l={20.10n*tol_ret}
+* low-pass series inductor in two halves, its one return at the tap
+xllpa lp_a lp_m ind_q10 l=2.58n tol={tol_lp} cs={tol_cs}
+xllpb lp_m lp_b ind_q10 l=2.58n tol={tol_lp} cs={tol_cs}
+xlrt  lp_m vss  ind_q10 l=20.10n tol={tol_ret} cs={tol_cs}
 .ends bit90

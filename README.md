@@ -137,6 +137,9 @@ Run the main job, the eight phase words over the band at one corner:
 It prints the bench's figures, then the state and frequency where each figure is worst, and writes
 one Touchstone file a state (`indigo_vane_state0.s2p` to `indigo_vane_state7.s2p`, 50 ohm, at the
 worse sign of the source's DC level) under `build/states/`, in a folder named after the corner.
+Every bench target refuses a supply at or below 0 V or a temperature below absolute zero before any
+run, and warns that the figures lie outside the datasheet's conditions when VDD is outside 1.62 to
+1.98 V or TEMP outside -40 to 105 C.
 
 Draw the three bit cores (build/layout/, never committed), write the netlist that the benches
 simulate (Magic's extraction with the parallel fingers of each switch merged, in build/merged/),
@@ -152,15 +155,16 @@ orders and flips (the run folder is build/order/CORNER/):
 
     make order CORNER=ss_hot
 
-Run the inductors 3 percent high and low, each inductor group 1 percent high and low and the worst
-combination of groups, on the extracted cores and on the same without Magic's metal4 count over the
-MIMs, and print every case with its figures (the run folder is build/tolerance/CORNER/):
+Run the inductors 3 percent high and low, their self-capacitance 10 percent high and low, each
+inductor group 1 percent high and low and the worst combination of groups with and without the
+common 3 percent on top, on the extracted cores and on the same without Magic's metal4 count over
+the MIMs, and print every case with its figures (the run folder is build/tolerance/CORNER/):
 
     make tolerance CORNER=ss_hot
 
 Centre the three bits together on the macro cascade over the five corners, both netlists, the
 switch modes and the tolerance cases, from the wiring fitted to the drawn cores, and write the
-chosen values into the layout script, the schematics and the bit decks (about 20 minutes on four
+chosen values into the layout script, the schematics and the bit decks (about 40 minutes on eight
 cores; redraw with `make layout` after it):
 
     make centre-bits CENTRE_WRITE=1
