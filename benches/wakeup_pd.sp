@@ -22,8 +22,8 @@ rclk    clksrc  clk  50
 * and en is released 303.8 ns after it fell, 1 ns before a clock edge. The
 * worse phase is the release of the wakeup bench. This is a short power-down,
 * with several bias nodes still far from their power-down levels at the
-* release (x at 1.62 V against 0.26 V after 3 ms at ss_hot). A long one is
-* the wakeup bench, which starts from the power-down operating point.
+* release. A long one is the wakeup bench, which starts from the power-down
+* operating point.
 vrst    rstsrc  0  pwl(0 0 20n 0 20.2n {vdd})
 ven     ensrc   0  pwl(0 {vdd} 40n {vdd} 40.2n 0 343.8n 0 344n {vdd})
 vph2    ph2src  0  pwl(0 0 140n 0 140.2n {vdd})

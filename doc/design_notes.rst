@@ -1414,12 +1414,13 @@ The search held to the bit budgets cannot reach the aims of 3.5 degrees over eve
 with nominal parts. The drawn values sit at 0.94 of bit45's step budget (ff_hot), 0.94 of the
 imbalance budget (bit180, ff_cold) and 0.93 of bit90's step budget (ff_hot), so the last search
 bought margin on them with RMS error. Without the budgets the macro reaches the aim, at the cost of
-bits that are far outside their own. bit180's step in 50 ohm moves from 3.70 to about 5.0 degrees,
-bit45's return loss at ss_hot from -15.45 to about -14.6 dB, and bit180's at tt from -18.42 to about
--16.6 dB, because centred on the macro bit180 offsets the reflections of its neighbours. These rows
-stay open.
+bits that are far outside their own. On the redrawn cores (bits bench) bit180's step in 50 ohm
+moves from 3.70 to 4.96 degrees (ff_cold), bit45's return loss at ss_hot from -15.45 to -14.43 dB,
+and bit180's at tt from -18.42 to -16.54 dB, because centred on the macro bit180 offsets the
+reflections of its neighbours. These rows stay open.
 
-The drawn values are listed below. The gate resistors follow the widths at 58 times the gate
+The drawn values come from ``python3 -m indigo_vane.centre_bits --span 0.3`` on the first cut
+(``make centre-bits`` keeps the default span of 0.15), written with ``--write``, and are listed below. The gate resistors follow the widths at 58 times the gate
 reactance at tt, and the redrawn cores pass DRC and LVS in their own configurations.
 
 .. list-table::
@@ -1611,3 +1612,10 @@ The whole sign-off of indigo_vane on eight cores took 7.3 minutes on the redrawn
 three faults caught. The fault of bit180's low-pass inductor now enters the whole series value in
 each half, a slip that the split invites, and the cascade model then reads 37.6 degrees over the
 modes at tt.
+
+The whole CI was measured as ``taskset -c 0,1 bash .ci/run`` in a fresh clone of commit 47101c5
+with the specification's documents beside it (read-only), an empty HOME and CI=true. It passed (exit
+0) in 1802 s, 30.0 minutes, against the 60 allowed, with 330 tests passed, the crossings in 198 s
+and indigo_vane in 1303 s for its rows and 143 s for its faults. Every configuration ended PASS,
+and indigo_vane OPEN on its pending rows alone. The README and datasheet figures come from this
+run.

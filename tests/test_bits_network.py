@@ -133,3 +133,27 @@ def test_penalty_follows_the_worst_corner(hot, cold):
     good = {"phase_err_deg": 0.2, "imbalance_db": 0.0, "rl_db": -30.0, "loss_hp_db": 0.5, "loss_lp_db": 0.5}
     figures = {"tt": good, "ss_hot": dict(good, phase_err_deg=hot), "ff_cold": dict(good, phase_err_deg=cold)}
     assert optimize_bits.penalties(bit, figures, 1.0, (0.0, 0.0)) == pytest.approx(0.25)
+
+
+# ----------------------------------------------------------------------------
+# Characterisation runs
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("code, stdout, passes", [
+    (0, "row model_agreement, met on the schematic: 0.08 deg (at most 1.5) at tt\n", True),
+    (1, "row model_rms_modes, missed on the schematic: 9.9 deg (at most 5) at tt\n", True),
+    (1, "row model_rms_modes, not measured: 1 of 1 runs gave no value\n", False),
+    (1, "row model_agreement, met on the schematic: 0.08 deg\nrow model_rms_modes, not measured: crash\n", False),
+    (1, "", False),
+])
+def test_a_missed_row_keeps_its_data(monkeypatch, tmp_path, code, stdout, passes):
+    import subprocess
+
+    def run(command, **_):
+        return subprocess.CompletedProcess(command, code, stdout, "")
+
+    monkeypatch.setattr(optimize_bits.subprocess, "run", run)
+    if passes:
+        assert optimize_bits.simulate("order", "tt", tmp_path) == tmp_path / "order" / "tt" / "spec" / "order" / "tt"
+    else:
+        with pytest.raises(optimize_bits.MeasurementError):
+            optimize_bits.simulate("order", "tt", tmp_path)
