@@ -2,7 +2,6 @@
 # centre_bits.py  the three bits centred on the macro cascade
 # ============================================================================
 import argparse
-import itertools
 import json
 import re
 import sys

@@ -7,8 +7,6 @@ import shutil
 import subprocess
 from pathlib import Path
 
-import pytest
-
 ROOT = Path(__file__).resolve().parent.parent
 BITS = (("45", "rfin", "n1", "d45"), ("180", "n1", "n2", "d180"), ("90", "n2", "n3", "d90"))
 INNER = ("hp_a", "hp_b", "lp_a", "lp_b")
