@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from . import runs, states, wakeup
-from .bits_network import inductor_admittance, resonance, self_capacitance
+from .bits_network import SELF_CAP_F, SELF_CAP_PER_H, inductor_admittance, resonance, self_capacitance
 from .bits_switch import CENTRE_HZ
 from .runs import join_words
 from .sdata import MeasurementError
@@ -705,7 +705,8 @@ def write_datasheet(configurations, root=ROOT):
              "### 9.3 Off-chip inductors", "",
              "The inductors of the bits are lumped parts outside the drawn cores. Each is simulated as its "
              "inductance in series with the resistance that gives a Q of 10 at 2.4 GHz, and with a capacitance "
-             "across it that follows the kit's three spirals (25.15 fF plus 17.11 fF per nH), so every part "
+             f"across it that follows the kit's three spirals ({SELF_CAP_F * 1e15:.2f} fF plus "
+             f"{SELF_CAP_PER_H * 1e6:.2f} fF per nH), so every part "
              "resonates on its own. No part resonates below 5 GHz, twice the top of the band, even with its "
              "capacitance 10 percent high. Each low-pass series inductor is split in two halves, and one return "
              "inductor at their tap takes the arm's inner switch terminals to vss. The values are taken between "

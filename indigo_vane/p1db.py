@@ -88,8 +88,9 @@ def read_levels(folder, state=None):
         if not match:
             raise MeasurementError(f"{path.name}: not a level's record")
         time, vectors = read_wrdata(path, ["v(rfsrc)", "v(rfout)", *WORD_LINES], complex_values=False)
-        if state is not None and word_of(vectors, path) != state:
-            raise MeasurementError(f"{path.name}: word {word_of(vectors, path)}, not the highest-gain state {state}")
+        word = word_of(vectors, path)
+        if state is not None and word != state:
+            raise MeasurementError(f"{path.name}: word {word}, not the highest-gain state {state}")
         levels.append(float(match[1]))
         gains.append(gain_db(fundamental(time, vectors["v(rfsrc)"]), fundamental(time, vectors["v(rfout)"])))
     return np.array(levels), np.array(gains)

@@ -32,6 +32,13 @@ def write_states(folder, gains):
 LEVELS = (-30, -20, -15, -12, -10, -9, -8, -7, -6, -4)
 
 
+def write_bench(folder, levels=LEVELS, word=0, gains=(1.2,) + (1.0,) * 7):
+    """The records of a bench run: every level in one word, and the ac point of every word."""
+    for level in levels:
+        write_level(folder, level, gain_curve(level), word=word)
+    write_states(folder, gains)
+
+
 def gain_curve(level):
     """10 dB up to -10 dBm, then half a dB less for each dB: 1 dB down at -8 dBm."""
     return 10.0 - 0.5 * max(0.0, level + 10.0)
@@ -77,17 +84,13 @@ def test_highest_gain_state_in_both_orders(tmp_path, gains, state):
 
 
 def test_records_of_another_word_fail(tmp_path, monkeypatch):
-    for level in LEVELS:
-        write_level(tmp_path, level, gain_curve(level), word=0)
-    write_states(tmp_path, [1.0, 1.0, 1.0, 1.2, 1.0, 1.0, 1.0, 1.0])
+    write_bench(tmp_path, word=0, gains=[1.0, 1.0, 1.0, 1.2, 1.0, 1.0, 1.0, 1.0])
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert p1db.main() == 1
 
 
 def test_missing_state_fails(tmp_path, monkeypatch):
-    for level in LEVELS:
-        write_level(tmp_path, level, gain_curve(level))
-    write_states(tmp_path, [1.2] + [1.0] * 7)
+    write_bench(tmp_path)
     (tmp_path / "gain_state6.txt").unlink()
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert p1db.main() == 1
@@ -100,17 +103,13 @@ def test_no_compression_fails():
 
 
 def test_too_few_levels_fail(tmp_path, monkeypatch):
-    for level in (-30, -20, -10):
-        write_level(tmp_path, level, gain_curve(level))
-    write_states(tmp_path, [1.2] + [1.0] * 7)
+    write_bench(tmp_path, levels=(-30, -20, -10))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert p1db.main() == 1
 
 
 def test_garbled_record_fails(tmp_path, monkeypatch):
-    for level in LEVELS:
-        write_level(tmp_path, level, gain_curve(level))
-    write_states(tmp_path, [1.2] + [1.0] * 7)
+    write_bench(tmp_path)
     (tmp_path / "p1db-9.txt").write_text(" time v(rfsrc) v(rfout) v(d45) v(d90) v(d180)\n 0 1 x 0 0 0\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert p1db.main() == 1
