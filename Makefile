@@ -50,11 +50,13 @@ help:
 	@echo "make order CORNER=ss_hot                  cascade model over every bit order and flip"
 	@echo "make tolerance CORNER=ss_hot              inductor tolerance cases on both core netlists"
 	@echo "make wakeup CORNER=tt                     tone through both enable releases"
-	@echo "make layout                               the three bit cores drawn in Magic"
+	@echo "make layout                               the bit cores, gain stage, bias generator and gate"
+	@echo "                                          driver drawn in Magic"
 	@echo "make merged                               their extraction, parallel fingers merged, as the"
 	@echo "                                          benches simulate it"
-	@echo "make pex                                  states on the extracted cores and schematic"
-	@echo "make layout-png                           pictures of the cores in doc/"
+	@echo "make pex                                  states, and the gain stage alone, on the"
+	@echo "                                          extracted blocks and on the schematics"
+	@echo "make layout-png                           pictures of the drawn blocks in doc/"
 	@echo "make power, make powerdown CORNER=...     macro and gate-level sequencer"
 	@echo "make BENCH CORNER=...                     noise p1db stability"
 	@echo "                                          startup mismatch headroom mute"
@@ -80,49 +82,73 @@ build/netlist/%.spice: xschem/%.sch
 	@test -s $@
 
 # ----------------------------------------------------------------------------
-# Layout of the bit cores: Magic draws them from the kit's device generators
+# Layout: Magic draws every block from the kit's device generators
 # ----------------------------------------------------------------------------
 CORES        := bit45_core bit180_core bit90_core
+BLOCKS       := gain_stage bias_gen gate_drv
 LAYOUTS      := $(CORES:%=build/layout/%.gds)
+BLOCK_LAYOUTS := $(BLOCKS:%=build/layout/%.gds)
 MAGICRC      := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_LYP  := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
-layout: $(LAYOUTS)
+layout: $(LAYOUTS) $(BLOCK_LAYOUTS)
 
-$(LAYOUTS) &: layout/cores.tcl
-	@rm -rf build/layout && mkdir -p build/layout
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/cores.tcl </dev/null
+$(LAYOUTS) &: layout/cores.tcl layout/kit.tcl
+	@mkdir -p build/layout/cores && rm -f build/layout/cores/* $(LAYOUTS)
+	cd build/layout/cores && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/cores.tcl </dev/null
 	@for gds in $(LAYOUTS); do test -s $$gds || { echo "$$gds not written"; exit 1; }; done
 
-# Magic writes every finger of a switch as a device of its own. The benches
+# one script a block, run in a folder of its own for its generated device
+# cells, writing build/layout/BLOCK.gds
+$(BLOCK_LAYOUTS): build/layout/%.gds: layout/%.tcl layout/kit.tcl
+	@mkdir -p build/layout/$* && rm -f build/layout/$*/* $@
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$*.tcl </dev/null
+	@test -s $@ || { echo "$@ not written"; exit 1; }
+
+# Magic writes every finger of a device as a device of its own. The benches
 # simulate the extraction with the fingers that share nets, orientation and
 # geometry merged into one device, which gives the same figures in a fifth of
-# the time (design notes, section 25).
-MERGED       := $(CORES:%=build/merged/%.spice)
+# the time (design notes, section 25), and each device named after its
+# schematic one for the operating-point probes. The gate driver has no fingers
+# to merge, so signoff simulates its own extraction of it.
+MERGED       := $(CORES:%=build/merged/%.spice) build/merged/gain_stage.spice build/merged/bias_gen.spice
 
-merged: $(MERGED)
+merged: $(MERGED) build/layout/gate_drv.gds
 
 build/merged/%.spice: build/layout/%.gds build/netlist/%.spice indigo_vane/fingers.py
 	signoff extract signoff/$*.toml $*
-	$(PYTHON) -m indigo_vane.fingers build/extracted/$*.spice $@
+	$(PYTHON) -m indigo_vane.fingers build/extracted/$*.spice $@ build/netlist/$*.spice
 
-# the states bench on the schematic and on the extracted cores, side by side
-pex: netlist merged
-	@mkdir -p build/pex
-	set -o pipefail; $(SIM) states --corner $(call corner_name,$(CORNER)) $(at_args) --schematic \
-	  --out build/pex/schematic | tee build/pex/schematic.log
-	set -o pipefail; $(SIM) states --corner $(call corner_name,$(CORNER)) $(at_args) \
-	  --out build/pex/extracted | tee build/pex/extracted.log
-	@awk -v corner=$(call corner_name,$(CORNER)) -F'[:,] *' '/^states / { for (i = 2; i <= NF; i++) { split($$i, kv, "="); \
+# one bench on the schematic and on the extraction, its figures side by side;
+# a row missed on either view still prints, but a run without figures fails
+define side_by_side
+	$(SIM_$(1)) $(2) --corner $(call corner_name,$(CORNER)) $(at_args) --schematic \
+	  --out build/pex/$(2)_schematic | tee build/pex/$(2)_schematic.log; \
+	  grep -q '^$(2) ' build/pex/$(2)_schematic.log
+	$(SIM_$(1)) $(2) --corner $(call corner_name,$(CORNER)) $(at_args) \
+	  --out build/pex/$(2)_extracted | tee build/pex/$(2)_extracted.log; \
+	  grep -q '^$(2) ' build/pex/$(2)_extracted.log
+	@awk -v title="$(2), $(call corner_name,$(CORNER))" -v bench=$(2) -F'[:,] *' \
+	  '$$1 ~ "^" bench " " { for (i = 2; i <= NF; i++) { split($$i, kv, "="); \
 	    if (FILENAME == ARGV[1]) { names[++n] = kv[1]; schematic[kv[1]] = kv[2] } else extracted[kv[1]] = kv[2] } } \
-	  END { printf "\n%-20s %12s %12s\n", "states, " corner, "schematic", "extracted"; \
-	    for (i = 1; i <= n; i++) printf "%-20s %12s %12s\n", names[i], schematic[names[i]], extracted[names[i]] }' \
-	  build/pex/schematic.log build/pex/extracted.log
+	  END { printf "\n%-22s %12s %12s\n", title, "schematic", "extracted"; \
+	    for (i = 1; i <= n; i++) printf "%-22s %12s %12s\n", names[i], schematic[names[i]], extracted[names[i]] }' \
+	  build/pex/$(2)_schematic.log build/pex/$(2)_extracted.log
+endef
+SIM_macro     = $(SIM)
+SIM_stage     = signoff sim signoff/gain_stage.toml
 
-# one small picture of each core for the documentation
+# the macro's states and the gain stage alone, on the schematics and on the
+# extracted blocks
+pex: netlist merged
+	@rm -rf build/pex && mkdir -p build/pex
+	$(call side_by_side,macro,states)
+	$(call side_by_side,stage,stage)
+
+# one small picture of each drawn block for the documentation
 layout-png: layout
-	for core in $(CORES); do \
-	  klayout -zz -rd gds=build/layout/$$core.gds -rd png=doc/$$core.png -rd lyp=$(KLAYOUT_LYP) \
+	for cell in $(CORES) $(BLOCKS); do \
+	  klayout -zz -rd gds=build/layout/$$cell.gds -rd png=doc/$$cell.png -rd lyp=$(KLAYOUT_LYP) \
 	    -r layout/png.py || exit 1; \
 	done
 

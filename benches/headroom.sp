@@ -3,8 +3,8 @@
 * ============================================================================
 * The stage takes ib from its own bias_gen and amplifies (amp_on high). A 2.4
 * GHz tone from 50 ohm steps up in 2 dB steps. The margin of a device is
-* Vds - Vdsat from the BSIM operating point, so the deck needs the schematic
-* netlist of gain_stage, which is never extracted. The figure is the least
+* Vds - Vdsat from the BSIM operating point of each device by its schematic
+* name, which the merged extraction keeps (make merged). The figure is the least
 * margin of M1 to M4 (CS, cascode, follower, sink) and of the bleed devices
 * M7 to M10 over the quiescent point and every level up to the stage's own
 * input P1dB, interpolated there.

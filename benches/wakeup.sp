@@ -19,9 +19,11 @@ rclk    clksrc  clk  50
 
 * en released with word 7, which steps to 1 and 2 while ready. The release
 * comes 0.5 ns after a clock edge, so the clock gate waits almost a whole
-* period. The other phase is the release of the wakeup_pd bench.
+* period. The other phase is the release of the wakeup_pd bench. en falls
+* again at 1000 ns, and the record runs on for the step on rfout as the stage
+* turns off.
 vrst    rstsrc  0  pwl(0 0 20n 0 20.2n {vdd})
-ven     ensrc   0  pwl(0 0 25.5n 0 25.7n {vdd})
+ven     ensrc   0  pwl(0 0 25.5n 0 25.7n {vdd} 1000n {vdd} 1000.2n 0)
 vph2    ph2src  0  pwl(0 {vdd} 520n {vdd} 520.2n 0)
 vph1    ph1src  0  pwl(0 {vdd} 520n {vdd} 520.2n 0 720n 0 720.2n {vdd})
 vph0    ph0src  0  pwl(0 {vdd} 720n {vdd} 720.2n 0)
@@ -50,7 +52,7 @@ xdut rfin rfout vdd 0 bias_en amp_on d45 d180 d90 indigo_vane
 set wr_singlescale
 set wr_vecnames
 save v(rfsrc) v(rfin) v(rfout) v(vdd) v(en) v(bias_en) v(amp_on) v(d45) v(d90) v(d180) v(ready)
-tran 10p 1020n 0 10p
+tran 10p 1100n 0 10p
 wrdata wakeup.txt v(rfsrc) v(rfin) v(rfout) v(vdd) v(en) v(bias_en) v(amp_on) v(d45) v(d90) v(d180) v(ready)
 .endc
 .end

@@ -1619,3 +1619,158 @@ with the specification's documents beside it (read-only), an empty HOME and CI=t
 and indigo_vane in 1303 s for its rows and 143 s for its faults. Every configuration ended PASS,
 and indigo_vane OPEN on its pending rows alone. The README and datasheet figures come from this
 run.
+
+27. The gain stage, bias generator and gate driver drawn
+=========================================================
+
+The three blocks that stayed schematic are drawn in Magic from the kit's device generators, each by
+one script in ``layout/`` in the manner of the cores: ``gain_stage.tcl``, ``bias_gen.tcl`` and
+``gate_drv.tcl``. Each has a configuration of kind analog with DRC in KLayout and Magic, LVS and one
+row on the block alone, and the macro's benches and the crossings simulate their extraction. Their
+schematics lost every estimated wire and bottom-plate load, and take the kit's width-class symbols
+for their resistors, because Magic extracts res_high_po by width class. Only the inductors stay
+lumped.
+
+The table gives the blocks as drawn (``signoff run`` of each configuration).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size (um)
+     - Wiring (fF)
+     - Row on the block alone
+   * - gain_stage
+     - 336.0 x 146.6
+     - 2539
+     - stage_s21, S21 at 2.4 GHz between 50 ohm ports, at least 2 dB: 2.50 dB at ff_hot
+   * - bias_gen
+     - 93.0 x 109.1
+     - 1063
+     - bias_ib, ib into the gain stage at tt, 396 to 484 uA: 436.3 uA
+   * - gate_drv
+     - 6.8 x 7.0
+     - 6.9
+     - drv_delay, d to gh and gl at 50 percent on bit45's buses, at most 50 ns: 39.5 ns at ss_cold
+
+The gain stage lies along its RF line, from in on the left edge through the C1 array, M1 and M2
+side by side, R2 and R3 at d, C3, the follower M3, R9 to R14 and the C4 array to out on the right
+edge. M9 stands over M2 and M6 over M3, each with its drain strap straight down, and M4 and the C2
+array lie under the line. A channel of metal3 tracks above the line carries the bias nets to a row
+of bias, mute and enable devices. The four MIMs over 30 um are arrays of units with one metal3
+bottom sheet and metal4 bars joining the top plates: C1 as nine units of 23.22 um, C4 four of 29.91
+um, C2 and C5 two of 25.40 and 22.57 um, each within 1 percent of the one plate at every MIM corner.
+The bias generator stands in rows: the start-up and enable devices apart at the bottom, then M2 in
+two halves either side of M1 with R1 beside them, the cascodes M15 and M14 above them in the same
+slots, and a block of five 48-finger pfet rows with M3 and M4 in the middle row, drains in the
+order ABBA, and M5's 192 fingers in the four rows around it. The gate driver is one cell of two
+inverters, nfets below and pfets above, which the macro places three times.
+
+The layout failures met on the way, with cause and fix, were these.
+
+- Magic counted 3237 via enclosure errors in the gain stage and 1248 in the bias generator,
+  because the metals stopped at the cut in the direction of the wire. Both metals now run 0.06 um
+  past every via1 and via2 in y, or a metal2 patch of 0.16 um surrounds each via1.
+- A via2 of g1 fell inside C1's MIM area (capm.8). It moved to a metal3 tab above the plate.
+- R7 and R9 to R14 at L = 0.5 broke the poly width rule, because the generator draws the body
+  0.16 um shorter than L and Magic wants 0.35 um. They are 0.51 um long in the layout and the
+  schematic alike, since LVS compares L.
+- Wide metal2 and metal1 spacing (met2.3b, met1.3b) failed between the bands over the 8 um fingers,
+  and between M1's vss strap and its gate bar. The bands were pulled in and the strap stopped at
+  the ring.
+- The gate driver's devices, with one gate contact each, are not centred in their generated cells,
+  which gave 12 Magic errors until the ring, column and pad positions were taken from the generated
+  cells.
+- With the bias generator drawn, bias_settle read 219 ns at ss_cold against 150 ns. The start-up
+  node s carries about 35 fF of wiring against the few femtofarads of the schematic, and M10's
+  1 uA took some 100 ns to raise it after en. M10 is now 0.42/2 um, about 4 uA, and the row reads
+  126 ns at ss_cold on the extraction. The bias generator's own current reads 306 uA at ss_cold
+  on the extraction against 324 uA on the schematic, and 436 against 443 uA at tt.
+- The headroom bench reads Vds and Vdsat of the stage's devices by their schematic names, which
+  Magic's extraction does not keep. ``indigo_vane/fingers.py`` now names each merged device after
+  the one schematic device of its class (model, gate, channel nets, body, L and finger width),
+  so the probes read the extraction.
+- The planted fault no_startup took the start-up out of the schematic alone. With the bias
+  generator drawn, that copy no longer matched its layout, so the fault now takes the same devices
+  out of the layout script as well.
+
+Unmuting had put 0.32 V (ff_cold) and 0.21 V (tt) on rfout against 35 mV of signal (design review,
+RV-10). The follower's output so sat at 0 V while muted and jumped to about 0.85 V within a few
+nanoseconds as M6 turned on, and the 7 pF of C4 into 50 ohm passed the step on. When en fell, the
+enable devices pulled the sink's gate down in about 2 ns, and so rose by 0.43 V to the follower's
+gate less its threshold (58 mV on rfout at tt). When the bias started from power-down, so fell from
+the 1.5 V at which it floats (40 mV at tt). The fix has three parts. M6 takes its gate through R20
+(0.35 x 30 um, about 31 kohm) with C8 (20 um MIM to vdd), so the follower turns on over some tens
+of nanoseconds. The pull-downs M16 to M19 of g1, vb, vcas and gsk are 0.42/4 um, so the sink and the
+CS let go over tens of nanoseconds when en falls. M21 (0.42/4 um) holds fd, and through M3 the
+follower's output, at vss in power-down. R20 at 60 um gave 15 mV at ss_cold but left ready only 5 ns
+after the output settled there, so 30 um was kept. The wakeup bench now drops en at 1000 ns and
+records 100 ns after it, and ``indigo_vane/wakeup.py`` takes rfout's mean over each period of the
+tone and prints its largest value from en rising to the fall (excursion_release_mv), from the fall to
+the end (excursion_disable_mv), and the larger of the two, which wakeup_excursion holds to 100 mV.
+On the drawn blocks it reads 35.4 mV at tt and 44.5 mV at ff_hot at unmute, and 6.7 to 21.8 mV
+when en falls (``signoff run signoff/indigo_vane.toml``). The wake-up time is 349 ns at ss_cold
+against 336 ns before, and ready still rises 51 ns after the output has settled.
+
+The stage's own S11 rows (stage_s11 and stage_s11_typical) had three more attempts on the drawn
+stage, each run on the stability bench at every corner with the extraction edited to match a copy
+of the schematic. Rf at 2.9 um gave -11.74 dB at ss_hot and -13.39 dB at ff_cold, with S21 down to
+2.03 dB at ff_hot. R1 at 1.41 um wide (554 ohm) gave -11.59 and -13.90 dB. Both, with Rf at 3.1 um,
+gave -12.58 and -13.25 dB, with S21 2.02 dB at ff_hot. The input conductance runs from 11.6 mS at
+ss_hot to 23.2 mS at ff_cold, with 220 to 540 fF across the corners, and a shunt change moves every
+corner the same way, so no such change meets -15 dB at both ends. R1 at 554 ohm is kept for the
+macro's tolerance rows (below), and both rows stay open. ``make pex CORNER=ss_hot`` gives the stage
+alone as 3.98 dB, -17.44 dB and -19.60 dB (S21, S11, S22) on its schematic, which has no estimated
+loads left, and 3.68, -12.72 and -16.78 dB extracted, and the macro's RMS phase error as 5.34 degrees
+on the schematics against 3.28 extracted, since the bits are centred on the extracted blocks.
+
+With the drawn stage in the macro, the tolerance bench read 6.07 degrees at ss_hot against the
+specification's 5 (tolerance_rms), and its worst S11 -9.33 dB against -9.5 (tolerance_s11), both
+met before. The stage's input admittance at 2.4 GHz and ss_hot had gone from 13.6 mS and 188 fF
+(the schematic with its estimated loads) to 11.6 mS and 249 fF. g1 carries 157 fF to vss against
+the 99 fF estimated, and the cascode node x about 210 fF against 7 fF, mostly the straps of M1, M2
+and M9. The cascade model (``centre_bits --evaluate``) gave 5.99 degrees for the drawn bits on the
+drawn stage and 4.90 on the schematic stage, and 5.76 and 5.45 on the schematic stage with 55 fF
+more at g1 or 143 fF more at x, so the stage's input capacitance sets most of the loss. No change of
+the stage alone recovered it in the model: Rf at 2.9 um gave 5.78, R1 at 1.41 um wide (554 ohm) 5.88,
+both with Rf at 3.1 um 5.76.
+
+The bits were then centred again on the drawn stage, with the model and then on the tolerance bench.
+The table gives the steps in order, each the worst RMS phase error over the cases and both core
+netlists. Model figures come from the cascade model on the extracted blocks, bench figures from
+``signoff sim signoff/indigo_vane.toml tolerance`` on a redrawn copy.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Model (deg)
+     - Bench (deg)
+   * - drawn bits, drawn stage
+     - 5.99 (ss_hot)
+     - 6.07 (ss_hot)
+   * - search, budgets held to 0.9, span 0.3
+     - 5.36, worst nominal 3.71
+     - not drawn
+   * - search, budgets held to 1.0, span 0.3
+     - 5.14
+     - not drawn
+   * - R1 at 554 ohm, search, budgets held to 1.0
+     - 4.86 (ss_cold)
+     - 5.71 (ss_hot)
+   * - and every MIM side 1.5 percent smaller
+     - not run
+     - 4.97 at ff_hot, 4.87 at ss_hot, but bit180_imbalance 0.338 dB at ff_cold
+   * - and bit180's high-pass switches 28 fingers, kept
+     - not run
+     - 4.98 at ss_cold, 4.93 at ss_hot, bit180_imbalance 0.290 dB
+
+The model's tolerance cases parted from the bench by up to 1.3 degrees near the chosen values,
+because the combination takes each group's sign from its own 1 percent step, and those steps are a
+few hundredths of a degree apart, so the model and the bench picked different combinations. The
+last steps were therefore taken on the bench alone. Scaling every MIM side by 0.99 and 0.98 gave
+5.16 and 4.84 degrees at ss_hot but 4.71 and 5.25 at ff_hot; every inductor 1 and 2 percent lower
+gave 5.14 and 4.95 at ss_hot; bit180's sides alone at 0.99, or its inductors 1 percent either way,
+left bit180_imbalance over 0.3 dB or the worst case over 5. The kept values hold tolerance_rms with
+0.02 degree to spare and bit180_imbalance with 0.01 dB, and the figure moves by a few tenths of a
+degree for a 1 percent step of a single part, so the margin is thin.

@@ -235,8 +235,14 @@ The table lists each failing case with its fix and the run or row that covers it
    * - RV-10
      - Unmuting puts 0.32 V (ff_cold) and 0.21 V (tt) on rfout against 35 mV of signal, and en
        falling about 0.1 V.
-     - Open. It is taken with the drawn gain stage, bias generator and drivers.
-     - None yet.
+     - The follower switch M6 takes its gate through 30 kohm (R20) with a 20 um MIM to vdd (C8),
+       so the follower's output ramps over tens of nanoseconds at unmute. The four pull-downs of the
+       bias nodes are weak (0.42/4 um), so the sink and the CS let go slowly when en falls, and M21
+       holds the follower's drain at vss in power-down, so the bias start no longer steps the
+       output. The wakeup bench now drops en at 1000 ns and records 100 ns after it.
+     - wakeup_excursion (wakeup bench, every corner): the peak of rfout with the tone averaged
+       out, at most 100 mV from en rising through unmute to after en falls; design notes, section
+       27.
    * - RV-11
      - The records presented the switch mode as a dependence on the user's DC level, the noise
        figure's min and max were its best and worst states at tt, and the bit loss rows were

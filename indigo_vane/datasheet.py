@@ -348,7 +348,7 @@ def core_table(configurations):
         wiring = report["figures"].get(f"{name}.wiring_fF")
         body.append([name, f"{area:.0f}" if area is not None else "", f"{wiring:.0f}" if wiring is not None else "",
                      check("drc"), check("lvs")])
-    return table(["Core", "Area (um2)", "Wiring (fF)", "DRC", "LVS"], body)
+    return table(["Block", "Area (um2)", "Wiring (fF)", "DRC", "LVS"], body)
 
 
 # ----------------------------------------------------------------------------
@@ -426,7 +426,7 @@ def write_datasheet(configurations, root=ROOT):
              "cascode gain stage with a source-follower output recovers part of their loss. A beta multiplier "
              "with its start-up biases the stage, static CMOS drivers set the switch gates, and the wake_seq "
              "sequencer brings the macro out of power-down and applies the phase word. The inductors are "
-             "lumped parts outside the drawn cores.",
+             "lumped parts outside the drawn blocks.",
              "",
              "```",
              "             gh45 gl45          gh180 gl180         gh90 gl90",
@@ -444,10 +444,15 @@ def write_datasheet(configurations, root=ROOT):
              "degrees of insertion phase. The relative phase of state k is the lag of its S21 behind state 0, "
              "and its phase error is that minus 45k.",
              "",
-             "The drawn cores hold the switches, gate resistors and MIM capacitors of each bit. Their pictures "
-             "below are drawn by `make layout-png` from the Magic layout.",
+             "Every block of the macro is drawn in Magic from the kit's device generators. The bit cores hold "
+             "the switches, gate resistors and MIM capacitors of each bit, and the gain stage, bias generator "
+             "and gate driver every device of their schematics, with each MIM larger than 30 um drawn as an "
+             "array of units. The macro places the one gate driver cell three times. The pictures below are "
+             "drawn by `make layout-png` from the Magic layouts.",
              "",
              "![bit45 core](bit45_core.png) ![bit180 core](bit180_core.png) ![bit90 core](bit90_core.png)",
+             "",
+             "![gain stage](gain_stage.png) ![bias generator](bias_gen.png) ![gate driver](gate_drv.png)",
              ""]
 
     # pins
@@ -507,11 +512,11 @@ def write_datasheet(configurations, root=ROOT):
     text += ["## 4. Electrical characteristics", "",
              "Each figure names its sign-off run by configuration and bench, and every minimum and maximum names "
              "its corner. The Source column gives the netlists that each bench simulated, as its run folder lists "
-             "them. Every bench that holds the bit cores simulates their Magic extraction (capacitance only), "
-             "with the parallel fingers of each switch merged into one device, and the gain stage, bias "
-             "generator and drivers from their schematics. Note that signoff's own "
-             "table marks these rows as on the schematic, although the cores in them are extracted. Benches "
-             f"that hold no core ({join_words(schematic_benches)}) are on the schematic{crossing_note}. Rows of "
+             "them. Every bench simulates the Magic extraction (capacitance only) of each drawn block it holds, "
+             "with the parallel fingers of a device merged into one and each device named after its "
+             "schematic one, and signoff's own extraction of the gate driver. "
+             + (f"Benches on the schematic: {join_words(schematic_benches)}{crossing_note}. "
+                if schematic_benches else "") + "Rows of "
              "the order bench come from the Python cascade model, and the flow rows from the routed sequencer. "
              "The states and bits benches give the "
              "worse of the two switch modes of the model at zero drain-source voltage (section 9.2).",
@@ -557,13 +562,13 @@ def write_datasheet(configurations, root=ROOT):
                  characteristics(crossings),
                  ""]
     if cores:
-        text += ["### 4.5 Drawn cores", "",
-                 "Each drawn core has a configuration of its own, with DRC and LVS on its Magic layout and one "
-                 "row on the core alone, simulated from its extraction. The checks are listed below.",
+        text += ["### 4.5 Drawn blocks", "",
+                 "Each drawn block has a configuration of its own, with DRC and LVS on its Magic layout and one "
+                 "row on the block alone, simulated from its extraction. The checks are listed below.",
                  "",
                  core_table(configurations),
                  "",
-                 "The rows on each core alone are listed below.",
+                 "The rows on each block alone are listed below.",
                  "",
                  characteristics(cores),
                  ""]

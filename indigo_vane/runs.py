@@ -220,16 +220,22 @@ def source_of(bench, cells):
         return "routed sequencer, kit's cell models, Icarus"
     if not cells:
         raise MeasurementError(f"bench {bench} lists no cells")
+    def block_order(name):
+        return list(CELL_WORDS).index(name) if name in CELL_WORDS else len(CELL_WORDS), name
+
     extracted = [name for name, kind in cells.items() if kind == "extracted"]
-    schematic = sorted((name for name, kind in cells.items() if kind == "schematic"),
-                       key=lambda name: (list(CELL_WORDS).index(name) if name in CELL_WORDS else len(CELL_WORDS), name))
+    schematic = sorted((name for name, kind in cells.items() if kind == "schematic"), key=block_order)
     parts = []
     if extracted:
-        if sorted(extracted) == sorted(CORES):
-            parts.append("extracted bit cores")
+        cores = [name for name in extracted if name in CORES]
+        if sorted(cores) == sorted(CORES):
+            words = ["bit cores"]
+        elif cores:
+            words = [join_words(name.replace("_core", "") for name in cores) + (" core" if len(cores) == 1 else " cores")]
         else:
-            parts.append("extracted " + join_words(name.replace("_core", "") for name in extracted)
-                         + (" core" if len(extracted) == 1 else " cores"))
+            words = []
+        words += [CELL_WORDS.get(name, name) for name in sorted(set(extracted) - set(CORES), key=block_order)]
+        parts.append("extracted " + join_words(words))
     if schematic:
         parts.append("schematic " + join_words(CELL_WORDS.get(name, name) for name in schematic))
     if any(kind == "routed" for kind in cells.values()):

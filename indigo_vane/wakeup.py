@@ -140,6 +140,26 @@ def demodulate(time, source, output):
     return 0.5 * (first + last), first, last, 2.0 * output_window / source_window
 
 
+def baseband(time, source, output):
+    """The output's mean over each whole period of the source: the centre times and the means."""
+    frequency, start = tone_frequency(time, source)
+    period = 1.0 / frequency
+    periods = int(np.floor((time[-1] - start) / period))
+    grid = start + np.arange(periods * POINTS_PER_PERIOD) * (period / POINTS_PER_PERIOD)
+    means = np.mean(np.interp(grid, time, output).reshape(periods, POINTS_PER_PERIOD), axis=1)
+    return start + (np.arange(periods) + 0.5) * period, means
+
+
+def excursion(levels, start, end):
+    """Largest departure of the output's baseband from ground between start and end, in volts."""
+    centre, means = levels
+    inside = (centre >= start) & (centre <= end)
+    if not np.any(inside):
+        raise MeasurementError(f"no whole period of the tone between {start * 1e9:.1f} and "
+                               f"{end * 1e9:.1f} ns")
+    return float(np.max(np.abs(means[inside])))
+
+
 def settled(windows, start, end):
     """Mean S21 over the windows in the last SETTLED_S of a word applied from start to end."""
     _, first, last, response = windows
@@ -263,6 +283,18 @@ def measure(time, vectors, words=BENCHES["wakeup"]["words"], power_down_s=0.0):
         "ready_ns": 1e9 * ready,
         "ready_after_settled_ns": 1e9 * min(rise_margins),
     }
+
+    # rfout's own movement at unmute and at each fall of en, with the tone averaged out
+    levels = baseband(time, vectors["v(rfsrc)"], vectors["v(rfout)"])
+    figures["excursion_release_mv"] = 1e3 * excursion(levels, enable, found["end"])
+    en_rises = crossings(time, vectors["v(en)"], threshold, +1)
+    disables = []
+    for fall in crossings(time, vectors["v(en)"], threshold, -1):
+        later = en_rises[en_rises > fall]
+        disables.append(excursion(levels, fall, float(later[0]) if len(later) else float(time[-1])))
+    if disables:
+        figures["excursion_disable_mv"] = 1e3 * max(disables)
+    figures["excursion_mv"] = max(figures["excursion_release_mv"], figures.get("excursion_disable_mv", 0.0))
     if len(words) == 1:
         return figures
 

@@ -2,8 +2,8 @@
 # cores.tcl  the three bit cores, drawn from the kit's device generators
 # ============================================================================
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc cores.tcl
-# run from build/layout (make layout): writes CELL.mag, the generated device
-# cells beside them, and CELL.gds.
+# run from build/layout/cores (make layout): writes CELL.mag and the generated
+# device cells there, and CELL.gds one folder up.
 #
 # Plan of one core (um, y = 0 the centre line):
 #   the high-pass arm above, the low-pass arm below, each the other's mirror
@@ -18,6 +18,8 @@
 # Ports are labelled in this cell at its edge: rfi rfo and vss on the left and
 # right, the gate bus and the inductor terminals at each arm's outer edge.
 
+source [file join [file dirname [info script]] kit.tcl]
+
 # ----------------------------------------------------------------------------
 # Sizes: the schematics' values, in one place (a change goes in both)
 # ----------------------------------------------------------------------------
@@ -30,16 +32,16 @@
 #        ways); low-pass: the a-side shunt, then the b-side shunt.
 set SIZES {
     bit45_core {
-        hp {nf 48 rl 9.66 cw 27.35 names {M1 M2 R1 R2 C1 C2 C3 C4}}
-        lp {nf 56 rl 8.14 cw 9.18  names {M3 M4 R3 R4 C5 C6}}
+        hp {nf 48 rl 9.66 cw 27.04 names {M1 M2 R1 R2 C1 C2 C3 C4}}
+        lp {nf 56 rl 8.14 cw 9.08  names {M3 M4 R3 R4 C5 C6}}
     }
     bit180_core {
-        hp {nf 26 rl 18.65 cw 18.70 names {M1 M2 R1 R2 C1 C2}}
-        lp {nf 20 rl 24.53 cw 23.98 names {M3 M4 R3 R4 C3 C4}}
+        hp {nf 28 rl 17.24 cw 18.46 names {M1 M2 R1 R2 C1 C2}}
+        lp {nf 20 rl 24.53 cw 23.70 names {M3 M4 R3 R4 C3 C4}}
     }
     bit90_core {
-        hp {nf 52 rl 8.84 cw 23.64 names {M1 M2 R1 R2 C1 C2}}
-        lp {nf 50 rl 9.23  cw 13.30 names {M3 M4 R3 R4 C3 C4}}
+        hp {nf 52 rl 8.84 cw 23.28 names {M1 M2 R1 R2 C1 C2}}
+        lp {nf 50 rl 9.23  cw 13.11 names {M3 M4 R3 R4 C3 C4}}
     }
 }
 set FINGER_W 5
@@ -68,7 +70,6 @@ proc cap_strip {cw} { list [expr {$cw / 2.0 + 0.43}] [expr {$cw / 2.0 + 0.91}] }
 # and mirrored by SY for the low-pass arm
 # ----------------------------------------------------------------------------
 set SY 1
-proc on_grid {v} { format %.3f [expr {round($v / 0.005) * 0.005}] }
 proc wire {layer x1 y1 x2 y2} {
     global SY
     set ya [expr {$SY * $y1}]
@@ -79,21 +80,6 @@ proc wire {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# one generated device cell for each parameter set, placed later by getcell
-array set DEFS {}
-proc devdef {gen params} {
-    global DEFS
-    set key "$gen $params"
-    if {![info exists DEFS($key)]} {
-        select clear
-        box values 0 0 0 0
-        magic::gencell sky130::$gen gen_tmp {*}[dict merge [sky130::${gen}_defaults] $params]
-        set DEFS($key) [instance list celldef gen_tmp]
-        select cell gen_tmp
-        delete
-    }
-    return $DEFS($key)
-}
 
 # place a device cell with its origin at (x, y arm-local); flip mirrors it in x
 proc put {def name x y {flip 0}} {
@@ -274,15 +260,9 @@ proc draw_core {cell sizes} {
     port_label rfi metal2 0 -0.5 $STRIP_W 0.5 [expr {[lsearch $PORTS rfi] + 1}]
     port_label rfo metal2 $xo0 -0.5 $width 0.5 [expr {[lsearch $PORTS rfo] + 1}]
 
-    select top cell
-    drc check
-    drc catchup
-    set errors [drc list count total]
+    set errors [drc_errors]
     puts "layout: $cell [format %.1f $width] um wide, Magic DRC errors: $errors"
-    save $cell
-    # the DRC check leaves its own CIF style behind, which writes no RPM
-    cif ostyle gdsii
-    gds write $cell
+    write_cell $cell
 }
 
 # ----------------------------------------------------------------------------
@@ -290,7 +270,4 @@ drc euclidean on
 foreach {cell sizes} $SIZES {
     draw_core $cell $sizes
 }
-# Magic's empty start-up cell has no name to be written under
-catch {cellname delete (UNNAMED)}
-writeall force
-quit -noprompt
+finish

@@ -15,5 +15,5 @@ xlhpb hp_b vss  ind_q10 l=4.21n tol={tol_hp} cs={tol_cs}
 * low-pass series inductor in two halves, its one return at the tap
 xllpa lp_a lp_m ind_q10 l=1.34n tol={tol_lp} cs={tol_cs}
 xllpb lp_m lp_b ind_q10 l=1.34n tol={tol_lp} cs={tol_cs}
-xlrt  lp_m vss  ind_q10 l=5.97n tol={tol_ret} cs={tol_cs}
+xlrt  lp_m vss  ind_q10 l=6.00n tol={tol_ret} cs={tol_cs}
 .ends bit90

@@ -140,6 +140,16 @@ def test_sources_of_benches(cases):
     assert runs.source_of("seq_routed", {}) == "routed sequencer, kit's cell models, Icarus"
 
 
+def test_sources_name_the_drawn_blocks():
+    drawn = {name: "extracted" for name in ("gate_drv", "bit90_core", "bit45_core", "gain_stage",
+                                            "bit180_core", "bias_gen")}
+    assert runs.source_of("states", drawn) == "extracted bit cores, gain stage, bias and drivers"
+    assert runs.source_of("mismatch", {"gate_drv": "extracted", "bit180_core": "extracted"}) == \
+        "extracted bit180 core and drivers"
+    assert runs.source_of("stability", {"bias_gen": "schematic", "gain_stage": "extracted"}) == \
+        "extracted gain stage, schematic bias"
+
+
 def cells_of(folder, bench, text):
     run = folder / bench / "tt"
     run.mkdir(parents=True)

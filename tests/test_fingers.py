@@ -56,6 +56,72 @@ def test_each_subcircuit_on_its_own(netlist):
 
 
 # ----------------------------------------------------------------------------
+# Schematic names
+# ----------------------------------------------------------------------------
+@pytest.fixture
+def schematic(cases):
+    return (cases / "fingers_schematic.spice").read_text()
+
+
+def names(text):
+    return {name: nets for name, (nets, _) in devices(text).items()}
+
+
+def test_parts_take_the_schematic_name(netlist, schematic):
+    merged, _ = fingers.merge(netlist)
+    text, named = fingers.name_devices(merged, fingers.schematic_devices(schematic))
+    assert named == ["XM1"]
+    assert names(text) == {
+        "XM1":   ("rfi", "gh", "hp_a", "vss"),
+        "XM1_2": ("hp_a", "gh", "rfi", "vss"),
+        "XM1_3": ("hp_a", "gh", "rfi", "vss"),
+    }
+    assert "XM1_3 hp_a gh rfi vss sky130_fd_pr__nfet_01v8 ad=1.55" in text
+
+
+def test_schematic_drain_picks_the_named_part(netlist, schematic):
+    merged, _ = fingers.merge(netlist)
+    reversed_drain = schematic.replace("XM1 rfi gh hp_a vss", "XM1 hp_a gh rfi vss")
+    text, _ = fingers.name_devices(merged, fingers.schematic_devices(reversed_drain))
+    assert names(text) == {
+        "XM1":   ("hp_a", "gh", "rfi", "vss"),
+        "XM1_2": ("hp_a", "gh", "rfi", "vss"),
+        "XM1_3": ("rfi", "gh", "hp_a", "vss"),
+    }
+    assert "XM1 hp_a gh rfi vss sky130_fd_pr__nfet_01v8 ad=0.825 pd=5.33 as=0.825 ps=5.33 w=5 l=0.15 mult=3" in text
+
+
+@pytest.mark.parametrize("change", [
+    ("XC1 hp_a", "XM2 rfi gh hp_a vss sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1\nXC1 hp_a"),
+    ("L=0.15 W=35", "L=0.3 W=35"),
+    ("W=35 nf=7", "W=70 nf=7"),
+])
+def test_unmatched_or_shared_class_keeps_magic_names(netlist, schematic, change):
+    merged, _ = fingers.merge(netlist)
+    text, named = fingers.name_devices(merged, fingers.schematic_devices(schematic.replace(*change)))
+    assert named == []
+    assert set(names(text)) == {"X0", "X1", "X6"}
+
+
+@pytest.mark.parametrize("change", [
+    (" W=35", ""),
+    ("L=0.15", "L=short"),
+    ("sky130_fd_pr__nfet_01v8 L=0.15", "sky130_fd_pr__res_high_po L=0.15"),
+])
+def test_garbled_schematic_fails(schematic, change):
+    with pytest.raises(MeasurementError):
+        fingers.schematic_devices(schematic.replace(*change))
+
+
+def test_main_names_from_schematic(cases, tmp_path):
+    destination = tmp_path / "small_core.spice"
+    arguments = [str(cases / "fingers_core.spice"), str(destination), str(cases / "fingers_schematic.spice")]
+    assert fingers.main(arguments) == 0
+    assert "\nXM1 rfi gh hp_a vss" in destination.read_text()
+    assert fingers.main(arguments[:2] + [str(tmp_path / "none.spice")]) == 1
+
+
+# ----------------------------------------------------------------------------
 # Bad input
 # ----------------------------------------------------------------------------
 @pytest.mark.parametrize("change", [

@@ -32,6 +32,13 @@ POWER_DOWN = 150e-9
 ENABLE_PD = DROP + HOLD
 UNMUTE_PD = ENABLE_PD + 30e-9
 END_PD = UNMUTE_PD + 160e-9
+PD_FIGURES = {"wake_ns", "ready_ns", "ready_after_settled_ns", "excursion_release_mv",
+              "excursion_disable_mv", "excursion_mv"}
+
+# rfout's baseband: a bump after unmute and one after en falls at the end
+BUMP_WIDTH = 5e-9
+DISABLE = END
+END_DISABLE = END + 60e-9
 
 
 def time_scale(end=END):
@@ -285,6 +292,65 @@ def test_ready_missing_after_a_step_fails(time):
 
 
 # ----------------------------------------------------------------------------
+# Excursion of rfout at unmute and at en falling
+# ----------------------------------------------------------------------------
+def bumped(time, vectors, bumps):
+    """The record with Gaussian bumps of (height, centre) added to rfout."""
+    vectors = dict(vectors)
+    for height, centre in bumps:
+        vectors["v(rfout)"] = vectors["v(rfout)"] + height * np.exp(-((time - centre) / BUMP_WIDTH) ** 2)
+    return vectors
+
+
+def disable_record(time, bumps):
+    vectors = record(time, gain_of(), lag_of())
+    vectors["v(en)"] = logic_ramp(time, [ENABLE, DISABLE], [0, 1, 0])
+    return bumped(time, vectors, bumps)
+
+
+@pytest.fixture(scope="module")
+def disable_time():
+    return time_scale(END_DISABLE)
+
+
+@pytest.mark.parametrize("height", [0.12, -0.06])
+def test_unmute_excursion_known(time, height):
+    vectors = bumped(time, record(time, gain_of(), lag_of()), [(height, UNMUTE + 20e-9)])
+    figures = wakeup.measure(time, vectors)
+    assert figures["excursion_release_mv"] == pytest.approx(1e3 * abs(height), rel=0.02)
+    assert figures["excursion_mv"] == figures["excursion_release_mv"]
+    assert "excursion_disable_mv" not in figures
+
+
+def test_tone_alone_gives_no_excursion(time):
+    figures = wakeup.measure(time, record(time, gain_of(), lag_of()))
+    assert figures["excursion_mv"] < 1.0
+
+
+@pytest.mark.parametrize("release, disable", [(0.02, 0.05), (0.05, 0.02)])
+def test_excursion_takes_worse_of_release_and_disable(disable_time, release, disable):
+    bumps = [(release, UNMUTE + 20e-9), (-disable, DISABLE + 20e-9)]
+    figures = wakeup.measure(disable_time, disable_record(disable_time, bumps))
+    assert figures["excursion_release_mv"] == pytest.approx(1e3 * release, rel=0.02)
+    assert figures["excursion_disable_mv"] == pytest.approx(1e3 * disable, rel=0.02)
+    assert figures["excursion_mv"] == pytest.approx(1e3 * max(release, disable), rel=0.02)
+
+
+def test_excursion_after_a_power_down_drop(pd_time):
+    vectors = bumped(pd_time, pd_record(pd_time, pd_gain_of()), [(0.04, DROP + 20e-9), (0.015, UNMUTE_PD + 20e-9)])
+    figures = pd_measure(pd_time, vectors)
+    assert figures["excursion_disable_mv"] == pytest.approx(40.0, rel=0.02)
+    assert figures["excursion_release_mv"] == pytest.approx(15.0, rel=0.02)
+
+
+def test_en_falling_at_the_record_end_fails(disable_time):
+    vectors = record(disable_time, gain_of(), lag_of())
+    vectors["v(en)"] = logic_ramp(disable_time, [ENABLE, disable_time[-1] - 0.2e-9], [0, 1, 0])
+    with pytest.raises(MeasurementError, match="no whole period"):
+        wakeup.measure(disable_time, vectors)
+
+
+# ----------------------------------------------------------------------------
 # Word mapping
 # ----------------------------------------------------------------------------
 def settled_lags(errors_deg=(0.0, 0.0, 0.0), words=WORDS, sign=1.0):
@@ -331,7 +397,7 @@ def test_mapping_from_record_with_swapped_lines(time):
 @pytest.mark.parametrize("constant", [10e-9, 20e-9])
 def test_power_down_release_known(pd_time, constant):
     figures = pd_measure(pd_time, pd_record(pd_time, pd_gain_of(constant)))
-    assert set(figures) == {"wake_ns", "ready_ns", "ready_after_settled_ns"}
+    assert set(figures) == PD_FIGURES
     assert figures["wake_ns"] == pytest.approx(1e9 * (UNMUTE_PD - ENABLE_PD) + settle_ns(constant, MUTE),
                                                abs=1.0)
     assert figures["ready_ns"] == pytest.approx(1e9 * (UNMUTE_PD + READY_DELAY - ENABLE_PD), abs=0.5)
@@ -367,7 +433,7 @@ def test_power_down_through_main(tmp_path, monkeypatch, capsys, pd_time):
     write_record(tmp_path / "wakeup_pd.txt", pd_time, pd_record(pd_time, pd_gain_of()))
     status, figures = run_main(tmp_path, monkeypatch, capsys, ["wakeup_pd"])
     assert status == 0
-    assert set(figures) == {"wake_ns", "ready_ns", "ready_after_settled_ns"}
+    assert set(figures) == PD_FIGURES
     assert figures["wake_ns"] == pytest.approx(30.0 + settle_ns(10e-9, MUTE), abs=1.0)
 
 
@@ -391,7 +457,7 @@ def test_record_through_main(tmp_path, monkeypatch, capsys, time):
     status, figures = run_main(tmp_path, monkeypatch, capsys)
     assert status == 0
     assert set(figures) == {"wake_ns", "ready_ns", "ready_after_settled_ns", "ready_lead_ns",
-                            "switch_ns", "map_err_deg"}
+                            "switch_ns", "map_err_deg", "excursion_release_mv", "excursion_mv"}
     assert figures["wake_ns"] == pytest.approx(30.0 + settle_ns(10e-9, MUTE), abs=1.0)
 
 

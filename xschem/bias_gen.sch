@@ -32,12 +32,12 @@ C {lab_pin.sym} 1060 0 0 0 {name=l14 lab=p1}
 C {lab_pin.sym} 1100 30 0 0 {name=l15 lab=x2}
 C {lab_pin.sym} 1100 0 0 0 {name=l16 lab=vss}
 T {cascode, keeps vdd off the M2 Vds} 1120 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1440 0 0 0 {name=R1 W=1.41 L=5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1440 0 0 0 {name=R1 L=5 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 1440 -30 0 0 {name=l17 lab=ns}
 C {lab_pin.sym} 1440 30 0 0 {name=l18 lab=vss}
 C {lab_pin.sym} 1420 0 0 0 {name=l19 lab=vss}
 T {Rs, 55 uA a branch at tt} 1480 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1800 0 0 0 {name=R2 W=0.35 L=4.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1800 0 0 0 {name=R2 L=4.5 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1800 -30 0 0 {name=l20 lab=p1}
 C {lab_pin.sym} 1800 30 0 0 {name=l21 lab=n1}
 C {lab_pin.sym} 1780 0 0 0 {name=l22 lab=vss}
@@ -83,12 +83,12 @@ C {lab_pin.sym} 20 490 0 0 {name=l47 lab=enb}
 C {lab_pin.sym} -20 520 0 0 {name=l48 lab=en}
 C {lab_pin.sym} 20 550 0 0 {name=l49 lab=vss}
 C {lab_pin.sym} 20 520 0 0 {name=l50 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 360 520 0 0 {name=M10 W=0.42 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 360 520 0 0 {name=M10 W=0.42 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 550 0 0 {name=l51 lab=s}
 C {lab_pin.sym} 340 520 0 0 {name=l52 lab=enb}
 C {lab_pin.sym} 380 490 0 0 {name=l53 lab=vdd}
 C {lab_pin.sym} 380 520 0 0 {name=l54 lab=vdd}
-T {start-up pull-up, about 1 uA} 400 560 0 0 0.2 0.2 {}
+T {start-up pull-up, about 4 uA, L 2 so s rises within nanoseconds against its drawn wiring} 400 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 520 0 0 {name=M11 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 490 0 0 {name=l55 lab=s}
 C {lab_pin.sym} 700 520 0 0 {name=l56 lab=n1}
@@ -107,42 +107,6 @@ C {lab_pin.sym} 1420 520 0 0 {name=l64 lab=enb}
 C {lab_pin.sym} 1460 550 0 0 {name=l65 lab=vss}
 C {lab_pin.sym} 1460 520 0 0 {name=l66 lab=vss}
 T {off: s held low} 1480 560 0 0 0.2 0.2 {}
-C {capa.sym} 1800 520 0 0 {name=Cw1 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1800 490 0 0 {name=l67 lab=n1}
-C {lab_pin.sym} 1800 550 0 0 {name=l68 lab=vss}
-T {estimated wire load} 1840 560 0 0 0.2 0.2 {}
-C {capa.sym} 0 780 0 0 {name=Cw2 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 0 750 0 0 {name=l69 lab=n2}
-C {lab_pin.sym} 0 810 0 0 {name=l70 lab=vss}
-T {estimated wire load} 40 820 0 0 0.2 0.2 {}
-C {capa.sym} 360 780 0 0 {name=Cw3 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 360 750 0 0 {name=l71 lab=ns}
-C {lab_pin.sym} 360 810 0 0 {name=l72 lab=vss}
-T {estimated wire load} 400 820 0 0 0.2 0.2 {}
-C {capa.sym} 720 780 0 0 {name=Cw7 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 720 750 0 0 {name=l73 lab=p1}
-C {lab_pin.sym} 720 810 0 0 {name=l74 lab=vss}
-T {estimated wire load} 760 820 0 0 0.2 0.2 {}
-C {capa.sym} 1080 780 0 0 {name=Cw8 m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1080 750 0 0 {name=l75 lab=x1}
-C {lab_pin.sym} 1080 810 0 0 {name=l76 lab=vss}
-T {estimated wire load} 1120 820 0 0 0.2 0.2 {}
-C {capa.sym} 1440 780 0 0 {name=Cw9 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1440 750 0 0 {name=l77 lab=x2}
-C {lab_pin.sym} 1440 810 0 0 {name=l78 lab=vss}
-T {estimated wire load} 1480 820 0 0 0.2 0.2 {}
-C {capa.sym} 1800 780 0 0 {name=Cw4 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1800 750 0 0 {name=l79 lab=ib}
-C {lab_pin.sym} 1800 810 0 0 {name=l80 lab=vss}
-T {estimated wire load} 1840 820 0 0 0.2 0.2 {}
-C {capa.sym} 0 1040 0 0 {name=Cw5 m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 0 1010 0 0 {name=l81 lab=s}
-C {lab_pin.sym} 0 1070 0 0 {name=l82 lab=vss}
-T {estimated wire load} 40 1080 0 0 0.2 0.2 {}
-C {capa.sym} 360 1040 0 0 {name=Cw6 m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 360 1010 0 0 {name=l83 lab=enb}
-C {lab_pin.sym} 360 1070 0 0 {name=l84 lab=vss}
-T {estimated wire load} 400 1080 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 1040 0 0 {name=M16 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 1010 0 0 {name=l85 lab=ib}
 C {lab_pin.sym} 700 1040 0 0 {name=l86 lab=enb}

@@ -60,17 +60,17 @@ C {lab_pin.sym} 2380 100 0 0 {name=l32 lab=glp2}
 C {lab_pin.sym} 2420 130 0 1 {name=l33 lab=lp_b}
 C {lab_pin.sym} 2420 100 0 1 {name=l34 lab=vss}
 T {50 fingers of 5 um, Ron 3.6 ohm at tt, width co-optimised with the arm} 2470 80 0 0 0.2 0.2 {}
-T {c_hp 2.264 pF in 2 squares facing opposite ways, centred with the other bits on the macro} 0 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 40 380 0 0 {name=C1 model=cap_mim_m3_1 W=23.64 L=23.64 MF=1 spiceprefix=X}
+T {c_hp 2.196 pF in 2 squares facing opposite ways, centred with the other bits on the macro} 0 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 40 380 0 0 {name=C1 model=cap_mim_m3_1 W=23.28 L=23.28 MF=1 spiceprefix=X}
 C {lab_pin.sym} 40 350 0 1 {name=l37 lab=hp_a}
 C {lab_pin.sym} 40 410 0 1 {name=l38 lab=hp_b}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 240 380 0 0 {name=C2 model=cap_mim_m3_1 W=23.64 L=23.64 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 240 380 0 0 {name=C2 model=cap_mim_m3_1 W=23.28 L=23.28 MF=1 spiceprefix=X}
 C {lab_pin.sym} 240 350 0 1 {name=l39 lab=hp_b}
 C {lab_pin.sym} 240 410 0 1 {name=l40 lab=hp_a}
-T {c_lp 0.362 pF a side, centred with the other bits on the macro, with the return at the series inductor's tap} 0 500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 40 620 0 0 {name=C3 model=cap_mim_m3_1 W=13.30 L=13.30 MF=1 spiceprefix=X}
+T {c_lp 0.352 pF a side, centred with the other bits on the macro, with the return at the series inductor's tap} 0 500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 40 620 0 0 {name=C3 model=cap_mim_m3_1 W=13.11 L=13.11 MF=1 spiceprefix=X}
 C {lab_pin.sym} 40 590 0 1 {name=l41 lab=lp_a}
 C {lab_pin.sym} 40 650 0 1 {name=l42 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 240 620 0 0 {name=C4 model=cap_mim_m3_1 W=13.30 L=13.30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 240 620 0 0 {name=C4 model=cap_mim_m3_1 W=13.11 L=13.11 MF=1 spiceprefix=X}
 C {lab_pin.sym} 240 590 0 1 {name=l43 lab=lp_b}
 C {lab_pin.sym} 240 650 0 1 {name=l44 lab=vss}

@@ -33,16 +33,4 @@ C {lab_pin.sym} 1060 0 0 0 {name=l14 lab=gh}
 C {lab_pin.sym} 1100 30 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 1100 0 0 0 {name=l16 lab=vss}
 T {same size as M2} 1120 40 0 0 0.2 0.2 {}
-C {capa.sym} 1440 0 0 0 {name=Cw1 m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1440 -30 0 0 {name=l17 lab=d}
-C {lab_pin.sym} 1440 30 0 0 {name=l18 lab=vss}
-T {estimated wire load} 1480 40 0 0 0.2 0.2 {}
-C {capa.sym} 1800 0 0 0 {name=Cw2 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1800 -30 0 0 {name=l19 lab=gh}
-C {lab_pin.sym} 1800 30 0 0 {name=l20 lab=vss}
-T {estimated wire load} 1840 40 0 0 0.2 0.2 {}
-C {capa.sym} 0 260 0 0 {name=Cw3 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 0 230 0 0 {name=l21 lab=gl}
-C {lab_pin.sym} 0 290 0 0 {name=l22 lab=vss}
-T {estimated wire load} 40 300 0 0 0.2 0.2 {}
 T {gate_drv  static gate driver, gh = not d, gl = d} 0 -300 0 0 0.3 0.3 {}
