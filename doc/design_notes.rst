@@ -1699,12 +1699,14 @@ RV-10). The follower's output so sat at 0 V while muted and jumped to about 0.85
 nanoseconds as M6 turned on, and the 7 pF of C4 into 50 ohm passed the step on. When en fell, the
 enable devices pulled the sink's gate down in about 2 ns, and so rose by 0.43 V to the follower's
 gate less its threshold (58 mV on rfout at tt). When the bias started from power-down, so fell from
-the 1.5 V at which it floats (40 mV at tt). The fix has three parts. M6 takes its gate through R20
+the 1.5 V at which it floats (40 mV at tt). The fix has two parts. M6 takes its gate through R20
 (0.35 x 30 um, about 31 kohm) with C8 (20 um MIM to vdd), so the follower turns on over some tens
 of nanoseconds. The pull-downs M16 to M19 of g1, vb, vcas and gsk are 0.42/4 um, so the sink and the
-CS let go over tens of nanoseconds when en falls. M21 (0.42/4 um) holds fd, and through M3 the
-follower's output, at vss in power-down. R20 at 60 um gave 15 mV at ss_cold but left ready only 5 ns
-after the output settled there, so 30 um was kept. The wakeup bench now drops en at 1000 ns and
+CS let go over tens of nanoseconds when en falls. R20 at 60 um gave 15 mV at ss_cold but left ready
+only 5 ns after the output settled there, so 30 um was kept. A third device, 0.42/4 um from fd to
+vss in power-down, took the bias start's step off rfout, but it gave M6's leakage a path past the
+sink, and the power-down current rose from 0.69 to 9.04 uA at ff_hot against the limit of 10. It was
+taken out, and the bias start now moves rfout by at most 39 mV (tt). The wakeup bench now drops en at 1000 ns and
 records 100 ns after it, and ``indigo_vane/wakeup.py`` takes rfout's mean over each period of the
 tone and prints its largest value from en rising to the fall (excursion_release_mv), from the fall to
 the end (excursion_disable_mv), and the larger of the two, which wakeup_excursion holds to 100 mV.

@@ -237,9 +237,8 @@ The table lists each failing case with its fix and the run or row that covers it
        falling about 0.1 V.
      - The follower switch M6 takes its gate through 30 kohm (R20) with a 20 um MIM to vdd (C8),
        so the follower's output ramps over tens of nanoseconds at unmute. The four pull-downs of the
-       bias nodes are weak (0.42/4 um), so the sink and the CS let go slowly when en falls, and M21
-       holds the follower's drain at vss in power-down, so the bias start no longer steps the
-       output. The wakeup bench now drops en at 1000 ns and records 100 ns after it.
+       bias nodes are weak (0.42/4 um), so the sink and the CS let go slowly when en falls. The
+       wakeup bench now drops en at 1000 ns and records 100 ns after it.
      - wakeup_excursion (wakeup bench, every corner): the peak of rfout with the tone averaged
        out, at most 100 mV from en rising through unmute to after en falls; design notes, section
        27.

@@ -593,7 +593,9 @@ def write_datasheet(configurations, root=ROOT):
              "after unmute or after the switches take a new word, and falls one cycle before they move, so a "
              "word change while ready pulls ready low for the switching time. A repeated word leaves it high. "
              "When en falls, every output returns to its reset level within two cycles and the gain stage "
-             "and bias nodes are pulled to their off levels.",
+             "and bias nodes are pulled to their off levels by weak devices, over some tens of nanoseconds. "
+             "The follower's supply switch turns on and off through an RC of about 35 ns, so neither unmute "
+             "nor power-down steps rfout by more than some tens of millivolts (wakeup_excursion below).",
              ""]
     if wake and ready and switching and lead and after:
         text += [f"At the worst corner the output settles {number(wake['value'], 'ns')} ns after en "

@@ -12,8 +12,7 @@
 # strap straight down; M4 and C2 sit under the line, over the vss rail.
 # A channel of metal3 tracks above the line (vdd the lowest, vss the
 # highest) takes every bias net; the bias, mute and enable row stands above
-# it and reaches its tracks through metal2 stubs. M21, which holds fd at vss
-# in power-down, stands alone over R9..R14 and stubs up to the channel.
+# it and reaches its tracks through metal2 stubs.
 
 source [file join [file dirname [info script]] kit.tcl]
 
@@ -558,19 +557,6 @@ set x [row_mos $N M20 5 0.15 8 [expr {$x + 4.0}] amp_b g1 vb]
 set x [row_res 0p35 R20 30 [expr {$x + 2.0}] amp_b amp_g]
 set x [row_mim C8 $C8_W [expr {$x + 2.0}] amp_g vdd]
 set ROW_END $x
-
-# ---- M21 (fd to vss when off) in the free space over R9..R14 ----
-# fd from the M6 drain strap to the left column, vss and the gate up to the
-# channel from the right
-set m21 [mos $N M21 0.42 4 1 240.0 12.0 1 right 0.3 viagb]
-wire metal2 213.8 11.8 237.99 12.2
-set xs21 [expr {240.0 + [dict get $m21 p] / 2.0}]
-lassign [ring_metal $N 0.42] r0 r1y
-via via1 $xs21 [expr {12.0 + ($r0 + $r1y) / 2.0}] 0.14 0.14
-stub vss $xs21 [expr {12.0 + ($r0 + $r1y) / 2.0}]
-set xg [expr {([dict get $m21 gx0] + [dict get $m21 gx1]) / 2.0}]
-via via1 $xg [expr {12.0 - [dict get $m21 b1] + 0.15}] 0.14 0.14
-stub enb $xg [expr {12.0 - [dict get $m21 b1] + 0.15}]
 
 # ---- tracks, to the left edge for the ports ----
 foreach {net yt} $TRACKS {

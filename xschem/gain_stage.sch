@@ -293,12 +293,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 360 3120 0 0 {name=C8 model=cap_mim_m3_1 W=20 
 C {lab_pin.sym} 360 3090 0 0 {name=l203 lab=amp_g}
 C {lab_pin.sym} 360 3150 0 0 {name=l204 lab=vdd}
 T {soft unmute capacitor, bottom plate on vdd} 400 3160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 3120 0 0 {name=M21 W=0.42 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 740 3090 0 0 {name=l205 lab=fd}
-C {lab_pin.sym} 700 3120 0 0 {name=l206 lab=enb}
-C {lab_pin.sym} 740 3150 0 0 {name=l207 lab=vss}
-C {lab_pin.sym} 740 3120 0 0 {name=l208 lab=vss}
-T {off: fd to vss, so the follower output starts from ground at the wake-up} 760 3160 0 0 0.2 0.2 {}
 T {gain_stage  shunt-feedback cascode CS with follower output} 0 -300 0 0 0.3 0.3 {}
 T {Drawn in layout/gain_stage.tcl: the extraction carries the wiring and the MIM bottom plates, so no estimated loads here} 0 -260 0 0 0.2 0.2 {}
 T {C1, C2, C4 and C5 are arrays of units of at most 30 um, same area and perimeter capacitance as one plate within 1 percent} 2600 -100 0 0 0.2 0.2 {}
