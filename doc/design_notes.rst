@@ -1776,3 +1776,11 @@ gave 5.14 and 4.95 at ss_hot; bit180's sides alone at 0.99, or its inductors 1 p
 left bit180_imbalance over 0.3 dB or the worst case over 5. The kept values hold tolerance_rms with
 0.02 degree to spare and bit180_imbalance with 0.01 dB, and the figure moves by a few tenths of a
 degree for a 1 percent step of a single part, so the margin is thin.
+
+The whole CI, ``taskset -c 0,1 bash .ci/run`` in a fresh clone of commit 7de2003 with the
+specification's documents beside it (read-only), an empty HOME and CI=true, passed (exit 0) in
+2666 s, 44.4 minutes, against the 60 allowed (1802 s before the blocks were drawn). Every
+configuration ended PASS, and indigo_vane OPEN on its pending rows alone, with its three faults
+caught. The next commit only takes out the power-down pull-down of fd; its sign-off of indigo_vane
+on six cores ended OPEN on the same rows, and its whole CI was not run to the end. The README and
+datasheet figures come from the sign-off runs in the working tree after that commit.
