@@ -118,10 +118,8 @@ def demodulate(time, source, output):
     time = np.asarray(time, dtype=float)
     if len(time) < 2 or np.any(np.diff(time) <= 0):
         raise MeasurementError("the time scale is not increasing")
-    frequency, start = tone_frequency(time, source)
+    frequency, start, periods, grid = period_grid(time, source)
     period = 1.0 / frequency
-    periods = int(np.floor((time[-1] - start) / period))
-    grid = start + np.arange(periods * POINTS_PER_PERIOD) * (period / POINTS_PER_PERIOD)
     phasor = np.exp(-2j * np.pi * frequency * grid)
 
     def per_period(values):
@@ -140,14 +138,20 @@ def demodulate(time, source, output):
     return 0.5 * (first + last), first, last, 2.0 * output_window / source_window
 
 
-def baseband(time, source, output):
-    """The output's mean over each whole period of the source: the centre times and the means."""
+def period_grid(time, source):
+    """The source's frequency, first rising crossing, whole periods after it and a grid over them."""
     frequency, start = tone_frequency(time, source)
     period = 1.0 / frequency
     periods = int(np.floor((time[-1] - start) / period))
     grid = start + np.arange(periods * POINTS_PER_PERIOD) * (period / POINTS_PER_PERIOD)
+    return frequency, start, periods, grid
+
+
+def baseband(time, source, output):
+    """The output's mean over each whole period of the source: the centre times and the means."""
+    frequency, start, periods, grid = period_grid(time, source)
     means = np.mean(np.interp(grid, time, output).reshape(periods, POINTS_PER_PERIOD), axis=1)
-    return start + (np.arange(periods) + 0.5) * period, means
+    return start + (np.arange(periods) + 0.5) / frequency, means
 
 
 def excursion(levels, start, end):
