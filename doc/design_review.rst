@@ -213,7 +213,7 @@ The table lists each failing case with its fix and the run or row that covers it
      - Every inductor group of a bit takes a tolerance factor. The tolerance bench runs the
        common 3 percent shifts, each group alone at 1 percent, and the worst combination with its
        mirror, at every corner, and the bits are centred over these cases. The datasheet gives the
-       inductors as effective values at 2.4 GHz with the tolerance that the design holds.
+       inductors as effective values at 2.4 GHz.
      - tolerance_rms, tolerance_amp_var, tolerance_s11, tolerance_s22, tolerance_s21 and the
        project budget tolerance_rms_budget (tolerance bench, every corner). The worst case is now
        4.48 degrees (ff_hot); the 3.5 degree budget stays open. Design notes, sections 22 and 23.
@@ -298,6 +298,11 @@ row that covers it.
        of highest gain at its corner. The measurement checks the word held in every record.
      - input_p1db (p1db bench, every corner), which prints the word as p1db.state; design notes,
        section 26.
+   * - RV-15
+     - Datasheet claimed every figure over all conditions and rows with self-capacitance atop
+       inductor steps; S21 falls lower at ff, 1.62 V, 105 C, and RMS error and S11 fail.
+     - Sections 3 and 9.3 say only what holds.
+     - ``make datasheet``.
 
 Two lesser remarks were taken as well. The wakeup_pd bench and the datasheet now call its 304 ns a
 short power-down, name the wakeup bench (which starts from the power-down operating point) as the

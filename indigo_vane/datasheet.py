@@ -488,7 +488,7 @@ def write_datasheet(configurations, root=ROOT):
 
     # operating conditions
     text += ["## 3. Operating conditions", "",
-             "Every figure of this datasheet holds over the conditions below.",
+             "The specification's limits apply over the conditions below.",
              "",
              table(["Parameter", "Min", "Typ", "Max", "Unit"], [
                  ["Supply vdd", "1.62", "1.80", "1.98", "V"],
@@ -499,7 +499,8 @@ def write_datasheet(configurations, root=ROOT):
              ]),
              "",
              "The figures are taken at the five corners below. Slow corners carry high poly resistance and MIM "
-             "capacitance, fast corners low.",
+             "capacitance, fast corners low. S21 is lower with fast transistors and low passives at 1.62 V and "
+             "105 C, inside these conditions, than at any of the five corners.",
              "",
              table(["Corner", "Process", "vdd (V)", "Temperature (C)", "Passives"], corner_rows),
              ""]
@@ -718,11 +719,12 @@ def write_datasheet(configurations, root=ROOT):
              "capacitance 10 percent high. Each low-pass series inductor is split in two halves, and one return "
              "inductor at their tap takes the arm's inner switch terminals to vss. The values are taken between "
              "the core's terminal and its return, with the bond wire and the route included, so the part itself "
-             "must be chosen smaller by their share. The design holds its rows with every inductor 3 percent "
-             "above or below its value together (one reel, one metal thickness), each group (a bit's high-pass "
-             "shunt pair, its low-pass series halves, its return) a further 1 percent apart from the others, "
-             "both at once, and every self-capacitance 10 percent high or low, which the tolerance testbench "
-             "covers. The parts are listed below.",
+             "must be chosen smaller by their share. The specification's limits hold over the tolerance cases of "
+             "section 8, where every self-capacitance step runs alone and the group steps run only in the "
+             "picked combination and its mirror. With the self-capacitance step on top of the common and group "
+             "steps, the RMS phase error and S11 fail the specification's limits at the slow corners. Other sign "
+             "patterns of the group steps can fail S11 at ss_hot even with the self-capacitance nominal. The "
+             "parts are listed below.",
              "",
              inductor_table(root),
              ""]

@@ -56,7 +56,7 @@ The sequencer wake_seq drives bias_en, amp_on and the three bit lines of the mac
 
 ## 3. Operating conditions
 
-Every figure of this datasheet holds over the conditions below.
+The specification's limits apply over the conditions below.
 
 | Parameter                                                        | Min  | Typ  | Max  | Unit |
 |------------------------------------------------------------------|------|------|------|------|
@@ -66,7 +66,7 @@ Every figure of this datasheet holds over the conditions below.
 | Band, 21 points                                                  | 2.3  |      | 2.5  | GHz  |
 | Sequencer clock (50 ohm source, 200 ps edges in the testbenches) |      | 50   |      | MHz  |
 
-The figures are taken at the five corners below. Slow corners carry high poly resistance and MIM capacitance, fast corners low.
+The figures are taken at the five corners below. Slow corners carry high poly resistance and MIM capacitance, fast corners low. S21 is lower with fast transistors and low passives at 1.62 V and 105 C, inside these conditions, than at any of the five corners.
 
 | Corner  | Process | vdd (V) | Temperature (C) | Passives |
 |---------|---------|---------|-----------------|----------|
@@ -288,7 +288,7 @@ A series switch carries no DC current, and at zero drain-source voltage the kit'
 
 ### 9.3 Off-chip inductors
 
-The inductors of the bits are lumped parts outside the drawn cores. Each is simulated as its inductance in series with the resistance that gives a Q of 10 at 2.4 GHz, and with a capacitance across it that follows the kit's three spirals (25.15 fF plus 17.11 fF per nH), so every part resonates on its own. No part resonates below 5 GHz, twice the top of the band, even with its capacitance 10 percent high. Each low-pass series inductor is split in two halves, and one return inductor at their tap takes the arm's inner switch terminals to vss. The values are taken between the core's terminal and its return, with the bond wire and the route included, so the part itself must be chosen smaller by their share. The design holds its rows with every inductor 3 percent above or below its value together (one reel, one metal thickness), each group (a bit's high-pass shunt pair, its low-pass series halves, its return) a further 1 percent apart from the others, both at once, and every self-capacitance 10 percent high or low, which the tolerance testbench covers. The parts are listed below.
+The inductors of the bits are lumped parts outside the drawn cores. Each is simulated as its inductance in series with the resistance that gives a Q of 10 at 2.4 GHz, and with a capacitance across it that follows the kit's three spirals (25.15 fF plus 17.11 fF per nH), so every part resonates on its own. No part resonates below 5 GHz, twice the top of the band, even with its capacitance 10 percent high. Each low-pass series inductor is split in two halves, and one return inductor at their tap takes the arm's inner switch terminals to vss. The values are taken between the core's terminal and its return, with the bond wire and the route included, so the part itself must be chosen smaller by their share. The specification's limits hold over the tolerance cases of section 8, where every self-capacitance step runs alone and the group steps run only in the picked combination and its mirror. With the self-capacitance step on top of the common and group steps, the RMS phase error and S11 fail the specification's limits at the slow corners. Other sign patterns of the group steps can fail S11 at ss_hot even with the self-capacitance nominal. The parts are listed below.
 
 | Bit    | Position                   | Parts | L at low frequency (nH) | L at 2.4 GHz (nH) | Q at 2.4 GHz | Self-capacitance (fF) | Self-resonance (GHz) |
 |--------|----------------------------|-------|-------------------------|-------------------|--------------|-----------------------|----------------------|
