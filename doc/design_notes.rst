@@ -1781,6 +1781,15 @@ The whole CI, ``taskset -c 0,1 bash .ci/run`` in a fresh clone of commit 7de2003
 specification's documents beside it (read-only), an empty HOME and CI=true, passed (exit 0) in
 2666 s, 44.4 minutes, against the 60 allowed (1802 s before the blocks were drawn). Every
 configuration ended PASS, and indigo_vane OPEN on its pending rows alone, with its three faults
-caught. The next commit only takes out the power-down pull-down of fd; its sign-off of indigo_vane
-on six cores ended OPEN on the same rows, and its whole CI was not run to the end. The README and
-datasheet figures come from the sign-off runs in the working tree after that commit.
+caught.
+
+The same CI of commit b14aa2a (the tree after the pull-down of fd came out, with the datasheet's
+operating conditions and inductor tolerance restated), in a fresh clone with nothing beside it, an
+empty HOME, CI=true and no other run on the machine, passed (exit 0) in 4338 s, 72.3 minutes, over
+the 60 allowed: crossings 568 s, the rows of indigo_vane 2916 s and its faults 460 s. Every
+configuration ended PASS, and indigo_vane OPEN on its pending rows alone. On the same machine the
+headroom bench at tt (``signoff sim signoff/indigo_vane.toml headroom --corner tt``, one core) took
+213 s on commit 7de2003 and 210 s on this tree, run side by side, and 217 s inside that CI, so
+this bench is no slower than on 7de2003 and ran in the CI at the speed of a lone run; no other bench
+was compared, and the cause of the longer CI is not known. The requirement of 60 minutes on two
+cores is not met. The README and datasheet figures come from that CI run.
